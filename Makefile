@@ -14,7 +14,7 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
-	@! grep -n 'symbol not found\|^\*\*\* ERROR' $@
+	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
 clean:
 	rm -rf build
