@@ -1,11 +1,13 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+export PDK_ROOT
 
-.PHONY: all netlist clean
+.PHONY: all netlist main test pytest guards check-clockgen signoff clean
 
-all: netlist
+all: main
 
 netlist: $(NETLISTS)
 
@@ -15,6 +17,25 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+main: netlist
+	$(PYTHON) -m hokfilt.run response thd --corner tt
+
+test: netlist pytest guards signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+guards: netlist
+	$(PYTHON) -m hokfilt.guards
+
+check-clockgen: netlist
+	$(PYTHON) -m hokfilt.guards clockgen
+
+signoff: netlist
+	signoff run signoff/hokfilt.toml
+	@echo "open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending
 
 clean:
 	rm -rf build

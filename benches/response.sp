@@ -1,0 +1,31 @@
+hokfilt sampled impulse response
+.include adc_load.spice
+.include solved_start.spice
+
+.param amplitude=0.2
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
+vclear clear 0 pulse(0 {vdd} 52n 200p 200p 45n 100n)
+vref ref 0 {0.25*vdd}
+
+* one-period differential pulse over the 11th input sample
+vsigp sigp 0 pulse({0.5*vdd} {0.5*vdd+amplitude} 1u 1n 1n 99n 1)
+vsign sign 0 pulse({0.5*vdd} {0.5*vdd-amplitude} 1u 1n 1n 99n 1)
+rsp sigp inp 1k
+rsn sign inn 1k
+
+xdut vdd 0 inp inn outp outn clk sample hokfilt
+xadcp outp sample clear ref 0 adc_load
+xadcn outn sample clear ref 0 adc_load
+
+.option method=gear reltol=1e-4
+.save v(sample) v(outp) v(outn) v(sigp) v(sign)
+.control
+set num_threads=1
+set norefvalue
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 9.2u
+wrdata response.txt v(sample) v(outp) v(outn) v(sigp) v(sign)
+.endc
+.end

@@ -1,0 +1,78 @@
+"""Block checks that guard the design review's findings, judged at their worst corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import run
+
+# bench: corners, then (figure, least, most) with None for no bound
+GUARDS = {
+    "clockgen": (["tt", "slow", "fast"], [("gap_ns", 0.5, None), ("early1_ns", 0.3, None), ("early2_ns", 0.3, None)]),
+}
+
+
+def worst(values, least, most):
+    """The value furthest outside (or nearest to) its bounds."""
+    if not values:
+        raise ValueError("no values to judge")
+    if least is not None and most is None:
+        return min(values)
+    if most is not None and least is None:
+        return max(values)
+    middle = 0.5 * (least + most)
+    return max(values, key=lambda value: abs(value - middle))
+
+
+def within(value, least, most):
+    return (least is None or value >= least) and (most is None or value <= most)
+
+
+def judge(results, bounds):
+    """Lines of the verdict, and whether every figure held at every corner."""
+    lines, held = [], True
+    for figure, least, most in bounds:
+        values = [found[figure] for found in results.values() if figure in found]
+        if len(values) != len(results):
+            lines.append(f"{figure}: missing at {len(results) - len(values)} corner(s) FAIL")
+            held = False
+            continue
+        value = worst(values, least, most)
+        good = within(value, least, most)
+        held &= good
+        bound = " ".join(part for part in (f">= {least:g}" if least is not None else "", f"<= {most:g}" if most is not None else "") if part)
+        lines.append(f"{figure}: worst {value:.4g} ({bound}) {'pass' if good else 'FAIL'}")
+    return lines, held
+
+
+def check(bench, folder):
+    corners, bounds = GUARDS[bench]
+    results = {}
+    for corner in corners:
+        try:
+            results[corner] = run.run(bench, corner, Path(folder) / f"{bench}.{corner}")
+        except run.RunError as error:
+            print(f"{bench} {corner}: FAIL: {error}")
+            return False
+        print(f"{bench} {corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in results[corner].items()))
+    lines, held = judge(results, bounds)
+    for line in lines:
+        print(f"{bench} {line}")
+    return held
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hokfilt.guards", description=__doc__)
+    parser.add_argument("benches", nargs="*", default=list(GUARDS))
+    parser.add_argument("--folder", default=str(run.ROOT / "build" / "guards"))
+    args = parser.parse_args(argv)
+    unknown = [bench for bench in args.benches if bench not in GUARDS]
+    if unknown:
+        parser.error(f"no guard bench {', '.join(unknown)}")
+    failed = [bench for bench in args.benches if not check(bench, args.folder)]
+    print(f"guards: {len(args.benches) - len(failed)} passed, {len(failed)} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+"""Figures of the hokfilt benches, computed from the waveforms that their decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+CLOCK_HZ = 10e6
+TONE_BIN = 2
+RECORD = 128
+IMPULSE_CYCLES = 80
+CM_TOLERANCE = 0.020
+CM_RATIO = 0.375
+
+
+def strobes(table, vdd):
+    """Falling edges of the ADC strobe, where both input and output are taken."""
+    instants = measure.crossings(table["time"], table["v(sample)"], vdd / 2, "fall")
+    if instants.size == 0:
+        raise measure.MeasurementError("the sample strobe never falls")
+    return instants
+
+
+def differential(table, instants, plus, minus):
+    return (measure.sample(table["time"], table[plus], instants)
+            - measure.sample(table["time"], table[minus], instants))
+
+
+def response(folder, vdd):
+    """-3 dB frequency and DC gain from the sampled impulse response."""
+    table = measure.read_table(folder / "response.txt", ["time", "v(sample)", "v(outp)", "v(outn)", "v(sigp)", "v(sign)"])
+    instants = strobes(table, vdd)
+    inputs = differential(table, instants, "v(sigp)", "v(sign)")
+    outputs = differential(table, instants, "v(outp)", "v(outn)")
+
+    pulse = np.nonzero(np.abs(inputs) > 0.5 * np.abs(inputs).max())[0]
+    if pulse.size != 1:
+        raise measure.MeasurementError(f"expected one sampled input pulse, found {pulse.size}")
+    start = pulse[0]
+    if start < 3 or start + IMPULSE_CYCLES > outputs.size:
+        raise measure.MeasurementError("the impulse leaves too few samples before or after it")
+
+    baseline = outputs[start - 3:start + 1].mean()
+    impulse = (outputs[start:start + IMPULSE_CYCLES] - baseline) / inputs[start]
+    f3db, dc_gain = measure.impulse_f3db(impulse, CLOCK_HZ)
+    return {"f3db_khz": f3db / 1e3, "dc_gain_db": dc_gain}
+
+
+def thd(folder, vdd):
+    """THD and gain of the fs/64 tone over the last 128 samples."""
+    table = measure.read_table(folder / "thd.txt", ["time", "v(sample)", "v(outp)", "v(outn)", "v(sigp)", "v(sign)"])
+    instants = strobes(table, vdd)
+    if instants.size < RECORD + 32:
+        raise measure.MeasurementError(f"{instants.size} samples, {RECORD + 32} needed")
+    record = instants[-RECORD:]
+    outputs = differential(table, record, "v(outp)", "v(outn)")
+    inputs = differential(table, record, "v(sigp)", "v(sign)")
+    return {"thd_dbc": measure.thd_dbc(outputs, TONE_BIN),
+            "gain_db": measure.tone_gain_db(inputs, outputs, TONE_BIN)}
+
+
+def offset(folder, vdd):
+    """Differential output with no input, averaged over the last five samples."""
+    table = measure.read_table(folder / "offset.txt", ["time", "v(sample)", "v(outp)", "v(outn)"])
+    instants = strobes(table, vdd)
+    if instants.size < 20:
+        raise measure.MeasurementError(f"{instants.size} samples, 20 needed")
+    outputs = differential(table, instants[-5:], "v(outp)", "v(outn)")
+    return {"offset_mv": 1e3 * outputs.mean()}
+
+
+def startup(folder, vdd):
+    """Settling of the output common mode and of the bias core after the supply reaches 1.08 V."""
+    table = measure.read_table(folder / "startup.txt", ["time", "v(vdd)", "v(sample)", "v(outp)", "v(outn)", "v(xdut.xbias.nres)"])
+    time = table["time"]
+    ready = measure.crossings(time, table["v(vdd)"], 1.08 - 1e-6, "rise")
+    if ready.size == 0:
+        raise measure.MeasurementError("the supply never reaches 1.08 V")
+    start = ready[0]
+
+    instants = strobes(table, vdd)
+    instants = instants[instants > start - 1e-6]
+    common = 0.5 * (measure.sample(time, table["v(outp)"], instants) + measure.sample(time, table["v(outn)"], instants))
+    cm_settle = measure.settle_time(instants, common, CM_RATIO * vdd, CM_TOLERANCE, start)
+
+    core = table["v(xdut.xbias.nres)"]
+    final = core[-1]
+    if final <= 0:
+        raise measure.MeasurementError("the bias core carries no current at the end")
+    bias_settle = measure.settle_time(time, core, final, 0.1 * final, start)
+    return {"cm_settle_us": cm_settle * 1e6, "bias_settle_us": bias_settle * 1e6}
+
+
+BENCHES = {"response": response, "thd": thd, "offset": offset, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m hokfilt.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        figures = BENCHES[argv[0]](folder, vdd)
+    except measure.MeasurementError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

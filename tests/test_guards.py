@@ -1,0 +1,41 @@
+import pytest
+
+from hokfilt import guards
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_lowest_against_a_floor(order):
+    assert guards.worst([0.9, 0.4, 1.3][::order], 0.5, None) == 0.4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_highest_against_a_ceiling(order):
+    assert guards.worst([0.01, 0.05, 0.02][::order], None, 0.03) == 0.05
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_furthest_from_a_window(order):
+    assert guards.worst([0.2, -0.9, 0.6][::order], -1.0, 1.0) == -0.9
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_judge_fails_on_one_bad_corner(order):
+    corners = [("tt", {"gap_ns": 1.2}), ("slow", {"gap_ns": 0.3}), ("fast", {"gap_ns": 0.9})][::order]
+    lines, held = guards.judge(dict(corners), [("gap_ns", 0.5, None)])
+    assert not held
+    assert "worst 0.3" in lines[0]
+
+
+def test_judge_passes_when_every_corner_holds():
+    lines, held = guards.judge({"tt": {"gap_ns": 1.2}, "fast": {"gap_ns": 0.9}}, [("gap_ns", 0.5, None)])
+    assert held and "pass" in lines[0]
+
+
+def test_judge_fails_on_a_missing_figure():
+    lines, held = guards.judge({"tt": {"gap_ns": 1.2}, "fast": {}}, [("gap_ns", 0.5, None)])
+    assert not held and "missing" in lines[0]
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        guards.worst([], 0.5, None)
