@@ -12,7 +12,7 @@ C {opin.sym} -300 -200 0 0 {name=p3 lab=outp}
 C {opin.sym} -300 -160 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 -120 0 0 {name=p5 lab=phi1}
 C {iopin.sym} -300 -120 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=7.45e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=7.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=midp}
 T {1 kohm} 20 -10 0 0 0.2 0.2 {}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 80 60 0 0 {name=l4 lab=phi1}
 C {lab_pin.sym} 120 90 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 120 60 0 0 {name=l6 lab=vss}
 T {shunt: 20/0.13, 4 fingers} 140 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2 w=2e-6 l=7.45e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2 w=2e-6 l=7.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l7 lab=midp}
 C {lab_pin.sym} 200 30 0 0 {name=l8 lab=outp}
 T {1 kohm} 220 -10 0 0 0.2 0.2 {}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 280 60 0 0 {name=l10 lab=phi1}
 C {lab_pin.sym} 320 90 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 320 60 0 0 {name=l12 lab=vss}
 T {shunt: 20/0.13, 4 fingers} 340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3 w=2e-6 l=7.45e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3 w=2e-6 l=7.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l13 lab=inn}
 C {lab_pin.sym} 0 230 0 0 {name=l14 lab=midn}
 T {1 kohm} 20 190 0 0 0.2 0.2 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 80 260 0 0 {name=l16 lab=phi1}
 C {lab_pin.sym} 120 290 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 120 260 0 0 {name=l18 lab=vss}
 T {shunt: 20/0.13, 4 fingers} 140 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R4 w=2e-6 l=7.45e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R4 w=2e-6 l=7.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l19 lab=midn}
 C {lab_pin.sym} 200 230 0 0 {name=l20 lab=outn}
 T {1 kohm} 220 190 0 0 0.2 0.2 {}

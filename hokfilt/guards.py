@@ -9,7 +9,27 @@ from . import run
 # bench: corners, then (figure, least, most) with None for no bound
 GUARDS = {
     "clockgen": (["tt", "slow", "fast"], [("gap_ns", 0.5, None), ("early1_ns", 0.3, None), ("early2_ns", 0.3, None)]),
+    "settling": (["tt", "slow", "fast"], [("int1_error_pct", -1.0, 1.0), ("int2_error_pct", -1.0, 1.0)]),
+    "hold": (["fast"], [("int1_hold_loss_pct", None, 0.03), ("int2_hold_loss_pct", None, 0.03)]),
+    "forced_start": (["slow"], [("int1_recover_us", None, 3.0), ("int2_recover_us", None, 3.0)]),
 }
+
+# the reference run of the settling check has phases four times as long
+SLOW_PERIOD = "400n"
+
+
+def settling_errors(fast, slow):
+    """Error of each integrator's step at the 10 MHz sampling instant against a 2.5 MHz clock."""
+    return {f"int{k}_error_pct": 100 * (fast[f"int{k}_step_mv"] - slow[f"int{k}_step_mv"]) / slow[f"int{k}_step_mv"]
+            for k in (1, 2)}
+
+
+def figures(bench, corner, folder):
+    if bench != "settling":
+        return run.run(bench, corner, folder / f"{bench}.{corner}")
+    fast = run.run(bench, corner, folder / f"{bench}.{corner}")
+    slow = run.run(bench, corner, folder / f"{bench}.{corner}.slow_clock", {"period": SLOW_PERIOD})
+    return dict(fast, **settling_errors(fast, slow))
 
 
 def worst(values, least, most):
@@ -50,7 +70,7 @@ def check(bench, folder):
     results = {}
     for corner in corners:
         try:
-            results[corner] = run.run(bench, corner, Path(folder) / f"{bench}.{corner}")
+            results[corner] = figures(bench, corner, Path(folder))
         except run.RunError as error:
             print(f"{bench} {corner}: FAIL: {error}")
             return False

@@ -94,7 +94,39 @@ def startup(folder, vdd):
     return {"cm_settle_us": cm_settle * 1e6, "bias_settle_us": bias_settle * 1e6}
 
 
-BENCHES = {"response": response, "thd": thd, "offset": offset, "startup": startup}
+def settling(folder, vdd):
+    """Step of each integrator's output at its sampling instant, after a full-scale input step."""
+    table = measure.read_table(folder / "settling.txt", ["time", "v(sample)", "v(outp)", "v(outn)", "v(xdut.phi1e)", "v(xdut.v1p)", "v(xdut.v1n)"])
+    first = measure.crossings(table["time"], table["v(xdut.phi1e)"], vdd / 2, "fall")
+    second = strobes(table, vdd)
+    if first.size < 4:
+        raise measure.MeasurementError("too few falls of phi1e")
+    steps = np.diff(differential(table, first, "v(xdut.v1p)", "v(xdut.v1n)"))
+    index = int(np.argmax(np.abs(steps)))
+    taken = first[index + 1]
+    after = np.nonzero(second > taken)[0]
+    if after.size == 0 or after[0] == 0:
+        raise measure.MeasurementError("no output sample around the step of integrator 1")
+    pair = second[after[0] - 1:after[0] + 1]
+    output = differential(table, pair, "v(outp)", "v(outn)")
+    return {"int1_step_mv": 1e3 * steps[index], "int2_step_mv": 1e3 * (output[1] - output[0])}
+
+
+def forced_start(folder, vdd):
+    """Time for each integrator's output common mode to return after both outputs start at vdd."""
+    table = measure.read_table(folder / "forced_start.txt", ["time", "v(sample)", "v(outp)", "v(outn)", "v(xdut.phi1e)", "v(xdut.v1p)", "v(xdut.v1n)"])
+    time = table["time"]
+    first = measure.crossings(time, table["v(xdut.phi1e)"], vdd / 2, "fall")
+    second = strobes(table, vdd)
+    common1 = 0.5 * (measure.sample(time, table["v(xdut.v1p)"], first) + measure.sample(time, table["v(xdut.v1n)"], first))
+    common2 = 0.5 * (measure.sample(time, table["v(outp)"], second) + measure.sample(time, table["v(outn)"], second))
+    target = CM_RATIO * vdd
+    return {"int1_recover_us": 1e6 * measure.settle_time(first, common1, target, CM_TOLERANCE, 0.0),
+            "int2_recover_us": 1e6 * measure.settle_time(second, common2, target, CM_TOLERANCE, 0.0)}
+
+
+BENCHES = {"response": response, "thd": thd, "offset": offset, "startup": startup,
+           "settling": settling, "forced_start": forced_start}
 
 
 def main(argv=None):

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hokfilt.limits.toml"
 TOP = ROOT / "spice" / "hokfilt.spice"
 MODEL_LIBS = [("cornerMOSlv.lib", "mos_{process}"), ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}")]
-POSTS = {"response", "thd", "offset", "startup"}
+POSTS = {"response", "thd", "offset", "startup", "settling", "forced_start"}
 
 
 class RunError(RuntimeError):

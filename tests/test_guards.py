@@ -39,3 +39,11 @@ def test_judge_fails_on_a_missing_figure():
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         guards.worst([], 0.5, None)
+
+
+def test_settling_error_keeps_its_sign_and_reference():
+    fast = {"int1_step_mv": -99.0, "int2_step_mv": 20.2}
+    slow = {"int1_step_mv": -100.0, "int2_step_mv": 20.0}
+    errors = guards.settling_errors(fast, slow)
+    assert errors["int1_error_pct"] == pytest.approx(-1.0)
+    assert errors["int2_error_pct"] == pytest.approx(1.0)
