@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 
-.PHONY: all netlist main test pytest guards check-clockgen signoff clean
+.PHONY: all deps netlist main test pytest guards check-clockgen signoff clean
 
 all: main
 
@@ -18,10 +18,13 @@ build/netlist/%.spice: cells/%.sch
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
-main: netlist
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+main: deps netlist
 	$(PYTHON) -m hokfilt.run response thd --corner tt
 
-test: netlist pytest guards signoff
+test: deps netlist pytest guards signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

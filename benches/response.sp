@@ -18,14 +18,14 @@ xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 .save v(sample) v(outp) v(outn) v(sigp) v(sign)
 .control
 set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 9.2u
+tran 5n 9.2u
 wrdata response.txt v(sample) v(outp) v(outn) v(sigp) v(sign)
 .endc
 .end

@@ -176,7 +176,14 @@ foreach index 1 2 3 4
     let phase_deg = 180/pi*cph(loopgain)
     meas ac ugf when gain_db=0 fall=1
     meas ac phase_ugf find phase_deg at=$&ugf
+    * a wrapped phase must not read as a large margin
     let pm = 180 + phase_ugf
+    while pm > 180
+      let pm = pm - 360
+    end
+    while pm <= -180
+      let pm = pm + 360
+    end
     let ugf_mhz = ugf/1e6
     let dc_db = gain_db[0]
     let dc_phase = phase_deg[0]

@@ -50,13 +50,13 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vrefcm}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=cmr}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=ctail}
 T {compare pair: matched to M5} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=1.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=cmc}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=vss}
-T {cmc diode: mirrors into the ota loads at 2.5x} -60 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=M8 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cmc diode: mirrors into the ota loads at 5.15x} -60 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=M8 l=1.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l29 lab=cmr}
 C {lab_pin.sym} 240 220 0 0 {name=l30 lab=cmr}
 C {lab_pin.sym} 280 250 0 1 {name=l31 lab=vss}

@@ -10,7 +10,7 @@ C {opin.sym} -200 -220 0 0 {name=p3 lab=vrefcm}
 C {opin.sym} -200 -180 0 0 {name=p4 lab=vx}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=vss}
-T {ladder: 80 equal units in series, taps at 15, 18, 20 and 30 units from vss} 0 -320 0 0 0.3 0.3 {}
+T {main ladder: 80 equal units in series, taps at 15, 20 and 30 units from vss} 0 -320 0 0 0.3 0.3 {}
 T {unit 2u x 7u, about 940 ohm: ladder near 16 uA at 1.2 V; wide units for matching} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1a lab=n1}
@@ -64,11 +64,11 @@ C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R17 w=2e-6 l=7e-6 model=rppd body=vss s
 C {lab_pin.sym} 600 170 0 0 {name=l17a lab=n17}
 C {lab_pin.sym} 600 230 0 0 {name=l17b lab=n16}
 C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R18 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 170 0 0 {name=l18a lab=vrefcm}
+C {lab_pin.sym} 700 170 0 0 {name=l18a lab=n18}
 C {lab_pin.sym} 700 230 0 0 {name=l18b lab=n17}
 C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R19 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l19a lab=n19}
-C {lab_pin.sym} 800 230 0 0 {name=l19b lab=vrefcm}
+C {lab_pin.sym} 800 230 0 0 {name=l19b lab=n18}
 C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R20 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l20a lab=vocm_rst}
 C {lab_pin.sym} 900 230 0 0 {name=l20b lab=n19}
@@ -260,3 +260,125 @@ C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2 model=cap_cmim w=63e-6 l=63e-6 
 C {lab_pin.sym} 1200 170 0 0 {name=l83 lab=vx}
 C {lab_pin.sym} 1200 230 0 0 {name=l84 lab=vss}
 T {vx decoupling: 6 pF, one 0.5 uA tail switched at 10 MHz moves vx by 0.8 mV either side of its mean} 1250 180 0 0 0.2 0.2 {}
+T {vrefcm ladder: 40 units of 0.5u x 11.4u (6 kohm), tap at 9 from vss, 5 uA at 1.2 V} 0 480 0 0 0.3 0.3 {}
+T {kept apart from the main ladder so that the CMFB tail current into vx cannot lift vrefcm} 0 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RB1 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 670 0 0 {name=lb1a lab=m1}
+C {lab_pin.sym} 0 730 0 0 {name=lb1b lab=vss}
+C {sg13g2_pr/rppd.sym} 100 700 0 0 {name=RB2 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 670 0 0 {name=lb2a lab=m2}
+C {lab_pin.sym} 100 730 0 0 {name=lb2b lab=m1}
+C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=RB3 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 670 0 0 {name=lb3a lab=m3}
+C {lab_pin.sym} 200 730 0 0 {name=lb3b lab=m2}
+C {sg13g2_pr/rppd.sym} 300 700 0 0 {name=RB4 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 670 0 0 {name=lb4a lab=m4}
+C {lab_pin.sym} 300 730 0 0 {name=lb4b lab=m3}
+C {sg13g2_pr/rppd.sym} 400 700 0 0 {name=RB5 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 670 0 0 {name=lb5a lab=m5}
+C {lab_pin.sym} 400 730 0 0 {name=lb5b lab=m4}
+C {sg13g2_pr/rppd.sym} 500 700 0 0 {name=RB6 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 670 0 0 {name=lb6a lab=m6}
+C {lab_pin.sym} 500 730 0 0 {name=lb6b lab=m5}
+C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=RB7 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 670 0 0 {name=lb7a lab=m7}
+C {lab_pin.sym} 600 730 0 0 {name=lb7b lab=m6}
+C {sg13g2_pr/rppd.sym} 700 700 0 0 {name=RB8 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 670 0 0 {name=lb8a lab=m8}
+C {lab_pin.sym} 700 730 0 0 {name=lb8b lab=m7}
+C {sg13g2_pr/rppd.sym} 800 700 0 0 {name=RB9 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 670 0 0 {name=lb9a lab=vrefcm}
+C {lab_pin.sym} 800 730 0 0 {name=lb9b lab=m8}
+C {sg13g2_pr/rppd.sym} 900 700 0 0 {name=RB10 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 670 0 0 {name=lb10a lab=m10}
+C {lab_pin.sym} 900 730 0 0 {name=lb10b lab=vrefcm}
+C {sg13g2_pr/rppd.sym} 1000 700 0 0 {name=RB11 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 670 0 0 {name=lb11a lab=m11}
+C {lab_pin.sym} 1000 730 0 0 {name=lb11b lab=m10}
+C {sg13g2_pr/rppd.sym} 1100 700 0 0 {name=RB12 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 670 0 0 {name=lb12a lab=m12}
+C {lab_pin.sym} 1100 730 0 0 {name=lb12b lab=m11}
+C {sg13g2_pr/rppd.sym} 1200 700 0 0 {name=RB13 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 670 0 0 {name=lb13a lab=m13}
+C {lab_pin.sym} 1200 730 0 0 {name=lb13b lab=m12}
+C {sg13g2_pr/rppd.sym} 1300 700 0 0 {name=RB14 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 670 0 0 {name=lb14a lab=m14}
+C {lab_pin.sym} 1300 730 0 0 {name=lb14b lab=m13}
+C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=RB15 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 670 0 0 {name=lb15a lab=m15}
+C {lab_pin.sym} 1400 730 0 0 {name=lb15b lab=m14}
+C {sg13g2_pr/rppd.sym} 1500 700 0 0 {name=RB16 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 670 0 0 {name=lb16a lab=m16}
+C {lab_pin.sym} 1500 730 0 0 {name=lb16b lab=m15}
+C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=RB17 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 670 0 0 {name=lb17a lab=m17}
+C {lab_pin.sym} 1600 730 0 0 {name=lb17b lab=m16}
+C {sg13g2_pr/rppd.sym} 1700 700 0 0 {name=RB18 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 670 0 0 {name=lb18a lab=m18}
+C {lab_pin.sym} 1700 730 0 0 {name=lb18b lab=m17}
+C {sg13g2_pr/rppd.sym} 1800 700 0 0 {name=RB19 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 670 0 0 {name=lb19a lab=m19}
+C {lab_pin.sym} 1800 730 0 0 {name=lb19b lab=m18}
+C {sg13g2_pr/rppd.sym} 1900 700 0 0 {name=RB20 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 670 0 0 {name=lb20a lab=m20}
+C {lab_pin.sym} 1900 730 0 0 {name=lb20b lab=m19}
+C {sg13g2_pr/rppd.sym} 2000 700 0 0 {name=RB21 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 670 0 0 {name=lb21a lab=m21}
+C {lab_pin.sym} 2000 730 0 0 {name=lb21b lab=m20}
+C {sg13g2_pr/rppd.sym} 2100 700 0 0 {name=RB22 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 670 0 0 {name=lb22a lab=m22}
+C {lab_pin.sym} 2100 730 0 0 {name=lb22b lab=m21}
+C {sg13g2_pr/rppd.sym} 2200 700 0 0 {name=RB23 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 670 0 0 {name=lb23a lab=m23}
+C {lab_pin.sym} 2200 730 0 0 {name=lb23b lab=m22}
+C {sg13g2_pr/rppd.sym} 2300 700 0 0 {name=RB24 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 670 0 0 {name=lb24a lab=m24}
+C {lab_pin.sym} 2300 730 0 0 {name=lb24b lab=m23}
+C {sg13g2_pr/rppd.sym} 2400 700 0 0 {name=RB25 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 670 0 0 {name=lb25a lab=m25}
+C {lab_pin.sym} 2400 730 0 0 {name=lb25b lab=m24}
+C {sg13g2_pr/rppd.sym} 2500 700 0 0 {name=RB26 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2500 670 0 0 {name=lb26a lab=m26}
+C {lab_pin.sym} 2500 730 0 0 {name=lb26b lab=m25}
+C {sg13g2_pr/rppd.sym} 2600 700 0 0 {name=RB27 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 670 0 0 {name=lb27a lab=m27}
+C {lab_pin.sym} 2600 730 0 0 {name=lb27b lab=m26}
+C {sg13g2_pr/rppd.sym} 2700 700 0 0 {name=RB28 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 670 0 0 {name=lb28a lab=m28}
+C {lab_pin.sym} 2700 730 0 0 {name=lb28b lab=m27}
+C {sg13g2_pr/rppd.sym} 2800 700 0 0 {name=RB29 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 670 0 0 {name=lb29a lab=m29}
+C {lab_pin.sym} 2800 730 0 0 {name=lb29b lab=m28}
+C {sg13g2_pr/rppd.sym} 2900 700 0 0 {name=RB30 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 670 0 0 {name=lb30a lab=m30}
+C {lab_pin.sym} 2900 730 0 0 {name=lb30b lab=m29}
+C {sg13g2_pr/rppd.sym} 3000 700 0 0 {name=RB31 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 670 0 0 {name=lb31a lab=m31}
+C {lab_pin.sym} 3000 730 0 0 {name=lb31b lab=m30}
+C {sg13g2_pr/rppd.sym} 3100 700 0 0 {name=RB32 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3100 670 0 0 {name=lb32a lab=m32}
+C {lab_pin.sym} 3100 730 0 0 {name=lb32b lab=m31}
+C {sg13g2_pr/rppd.sym} 3200 700 0 0 {name=RB33 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 670 0 0 {name=lb33a lab=m33}
+C {lab_pin.sym} 3200 730 0 0 {name=lb33b lab=m32}
+C {sg13g2_pr/rppd.sym} 3300 700 0 0 {name=RB34 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 670 0 0 {name=lb34a lab=m34}
+C {lab_pin.sym} 3300 730 0 0 {name=lb34b lab=m33}
+C {sg13g2_pr/rppd.sym} 3400 700 0 0 {name=RB35 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 670 0 0 {name=lb35a lab=m35}
+C {lab_pin.sym} 3400 730 0 0 {name=lb35b lab=m34}
+C {sg13g2_pr/rppd.sym} 3500 700 0 0 {name=RB36 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 670 0 0 {name=lb36a lab=m36}
+C {lab_pin.sym} 3500 730 0 0 {name=lb36b lab=m35}
+C {sg13g2_pr/rppd.sym} 3600 700 0 0 {name=RB37 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 670 0 0 {name=lb37a lab=m37}
+C {lab_pin.sym} 3600 730 0 0 {name=lb37b lab=m36}
+C {sg13g2_pr/rppd.sym} 3700 700 0 0 {name=RB38 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 670 0 0 {name=lb38a lab=m38}
+C {lab_pin.sym} 3700 730 0 0 {name=lb38b lab=m37}
+C {sg13g2_pr/rppd.sym} 3800 700 0 0 {name=RB39 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 670 0 0 {name=lb39a lab=m39}
+C {lab_pin.sym} 3800 730 0 0 {name=lb39b lab=m38}
+C {sg13g2_pr/rppd.sym} 3900 700 0 0 {name=RB40 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3900 670 0 0 {name=lb40a lab=vdd}
+C {lab_pin.sym} 3900 730 0 0 {name=lb40b lab=m39}

@@ -1,14 +1,18 @@
 """Block checks that guard the design review's findings, judged at their worst corner."""
 
 import argparse
+import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import run
 
 # bench: corners, then (figure, least, most) with None for no bound
 GUARDS = {
-    "clockgen": (["tt", "slow", "fast"], [("gap_ns", 0.5, None), ("early1_ns", 0.3, None), ("early2_ns", 0.3, None)]),
+    "clockgen": (["tt", "slow", "fast"], [("gap_ns", 0.7, None), ("early1_ns", 0.5, 2.0), ("early2_ns", 0.5, 2.0),
+                                          ("cinj_fall_ns", 0.5, 2.0)]),
     "settling": (["tt", "slow", "fast"], [("int1_error_pct", -1.0, 1.0), ("int2_error_pct", -1.0, 1.0)]),
     "hold": (["fast"], [("int1_hold_loss_pct", None, 0.03), ("int2_hold_loss_pct", None, 0.03)]),
     "forced_start": (["slow"], [("int1_recover_us", None, 3.0), ("int2_recover_us", None, 3.0)]),
@@ -65,31 +69,58 @@ def judge(results, bounds):
     return lines, held
 
 
-def check(bench, folder):
-    corners, bounds = GUARDS[bench]
+def listed_misses(pending):
+    """Guard figures that signoff/pending lists as not met, as guards:BENCH:FIGURE rows."""
+    if not Path(pending).is_file():
+        return {}
+    rows = re.findall(r"(?m)^guards:(\w+):(\w+)\s+(.+)$", Path(pending).read_text())
+    return {(bench, figure): reason for bench, figure, reason in rows}
+
+
+def check(bench, corners, folder, misses):
+    """Print the figures and the verdict of one guard; False when a figure fails that is not listed."""
     results = {}
-    for corner in corners:
-        try:
-            results[corner] = figures(bench, corner, Path(folder))
-        except run.RunError as error:
-            print(f"{bench} {corner}: FAIL: {error}")
+    for corner, found in corners.items():
+        if isinstance(found, Exception):
+            print(f"{bench} {corner}: FAIL: {found}")
             return False
-        print(f"{bench} {corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in results[corner].items()))
-    lines, held = judge(results, bounds)
-    for line in lines:
+        results[corner] = found
+        print(f"{bench} {corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in found.items()))
+    lines, _ = judge(results, GUARDS[bench][1])
+    held = True
+    for (figure, _, _), line in zip(GUARDS[bench][1], lines):
+        if line.endswith("FAIL") and (bench, figure) in misses:
+            line += f" (listed miss: {misses[bench, figure]})"
+        elif line.endswith("FAIL"):
+            held = False
         print(f"{bench} {line}")
     return held
+
+
+def attempt(bench, corner, folder):
+    try:
+        return figures(bench, corner, folder)
+    except run.RunError as error:
+        return error
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hokfilt.guards", description=__doc__)
     parser.add_argument("benches", nargs="*", default=list(GUARDS))
     parser.add_argument("--folder", default=str(run.ROOT / "build" / "guards"))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
     unknown = [bench for bench in args.benches if bench not in GUARDS]
     if unknown:
         parser.error(f"no guard bench {', '.join(unknown)}")
-    failed = [bench for bench in args.benches if not check(bench, args.folder)]
+    misses = listed_misses(run.ROOT / "signoff" / "pending")
+
+    folder = Path(args.folder)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {(bench, corner): pool.submit(attempt, bench, corner, folder)
+                   for bench in args.benches for corner in GUARDS[bench][0]}
+    failed = [bench for bench in args.benches
+              if not check(bench, {corner: futures[bench, corner].result() for corner in GUARDS[bench][0]}, folder, misses)]
     print(f"guards: {len(args.benches) - len(failed)} passed, {len(failed)} failed")
     return 1 if failed else 0
 

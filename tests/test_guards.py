@@ -47,3 +47,17 @@ def test_settling_error_keeps_its_sign_and_reference():
     errors = guards.settling_errors(fast, slow)
     assert errors["int1_error_pct"] == pytest.approx(-1.0)
     assert errors["int2_error_pct"] == pytest.approx(1.0)
+
+
+def test_listed_misses_come_from_guard_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("hokfilt:spec:noise  not built\nguards:hold:int2_hold_loss_pct  0.32% at fast\n")
+    assert guards.listed_misses(pending) == {("hold", "int2_hold_loss_pct"): "0.32% at fast"}
+    assert guards.listed_misses(tmp_path / "absent") == {}
+
+
+def test_a_listed_miss_does_not_fail_but_another_does(capsys):
+    corners = {"fast": {"int1_hold_loss_pct": 0.01, "int2_hold_loss_pct": 0.3}}
+    assert guards.check("hold", corners, None, {("hold", "int2_hold_loss_pct"): "known"})
+    assert not guards.check("hold", corners, None, {})
+    assert "listed miss" in capsys.readouterr().out

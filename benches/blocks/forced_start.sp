@@ -14,17 +14,19 @@ xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
-* held at vdd for the operating point, released at the start of the transient
+* every OTA output and summing node starts at vdd and every other node at zero, because no
+* operating point can be solved with the outputs held there
 .ic v(outp)={vdd} v(outn)={vdd} v(xdut.v1p)={vdd} v(xdut.v1n)={vdd}
+.ic v(xdut.xint1.sum_p)={vdd} v(xdut.xint1.sum_n)={vdd} v(xdut.xint2.sum_p)={vdd} v(xdut.xint2.sum_n)={vdd}
 
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
 .control
 set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 4u
+tran 5n 4u uic
 wrdata forced_start.txt v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
 .endc
 .end

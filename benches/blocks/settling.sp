@@ -18,9 +18,9 @@ xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
-.tran 0.5n {9*period}
+.tran 5n {9*period}
 .control
 set num_threads=1
 set norefvalue

@@ -1,0 +1,131 @@
+Design notes
+============
+
+Each entry records a design failure met while building hokfilt: what failed, its cause and its
+fix. Figures come from schematic simulations in ngspice with the kit's models at the corner named.
+
+Floating resistor bodies
+------------------------
+
+The operating point of every bench with rppd resistors failed (gmin and source stepping), and
+ngspice started the transient from a transient operating point with the summing nodes at 0.08 to
+0.17 V. The rppd symbol writes its body as a net sub! local to each subcircuit, and nothing drove
+it. Every rppd body is now tied to the cell's vss.
+
+Operating point of the amplifying summing nodes
+-----------------------------------------------
+
+In the stability bench the summing nodes of an amplifying OTA have no DC path, and a 1e12 ohm
+bench path lost against the input-pair gate leakage (about 100 pA). The bench now ties each such
+node to the reset level through 10 Mohm, which puts a pole near 5 kHz, and the loop gain is swept
+from 100 kHz.
+
+OTA DC gain
+-----------
+
+The first OTA gave 47 dB. The second-stage NMOS at L = 0.26 um had gds of 129 uS at 205 uA, the
+first-stage loads were at L = 1 um, and the CMFB sense resistors (36 kohm) loaded the output. A
+longer second-stage channel barely helps in this kit (0.8 um still gives 87 uS, an Early voltage
+near 2 V). With loads at L = 3 um, a 80/0.7 um pair and 72 kohm sense resistors the OTA gives about
+57 dB at tt. This is still short of the 60 dB budget.
+
+Common-mode phase margin after the long loads
+---------------------------------------------
+
+With the first-stage loads at L = 3 um the common-mode margin fell to 58 degrees at tt, because the
+pole at cmc (the CMFB diode and four load gates) dropped into the common-mode loop. Halving the
+widths of the cmc diode, the controlled loads and the fixed loads (same ratios) moved that pole up
+and lowered the common-mode loop gain. The common-mode margins are now 67 to 83 degrees.
+
+Integrator 1 amplify margin
+---------------------------
+
+The differential amplify margin of integrator 1 was 61 degrees at tt with a 1 kohm nulling
+resistor. 1.8 kohm moves the left-half-plane zero near the output pole, and the margins are now 60
+to 96 degrees over the three corners.
+
+Rf switch resistance
+--------------------
+
+A 12/0.13 um Rf switch gave 178 ohm at the slow corner, over 15% of the 1 kohm branch. It is now
+16/0.13 um (about 134 ohm, scaled from the 12 um result).
+
+Wide single-finger devices
+--------------------------
+
+The first cinj driver (48 um PMOS and 24 um NMOS, one finger each) rose in 0.46 ns at tt. The kit's
+model gives a 48 um PMOS drawn as one finger 3.9 mA at 1.2 V, against 9.8 mA for the same width in
+eight fingers. Every clock generator device wider than 4 um is now drawn with fingers of at most
+4 um, and the cinj rise is 0.20 ns at tt and 0.37 ns at slow.
+
+Clock generator operating point at the slow corner
+--------------------------------------------------
+
+With the early-delay stages at L = 1.05 um, gmin and source stepping both failed at the slow corner
+and the run stopped with 'timestep too small'. The DC solution is unique (clk low forces phase 2
+and clears the injection latch), so the failure is numerical. The clock generator bench sets a
+.nodeset on its six outputs in their phase-2 state.
+
+Bias start-up released too early
+--------------------------------
+
+With the start-up sense device at twice the width of the core diode, the start-up let go at about
+0.1 uA of core current and the core then crawled to its final value (1.03 us after VDD crossed
+1.08 V at tt with a 1 us ramp). At 1/8 of the diode the pull-up won, the kick device kept injecting
+and the lines sat at 12.4 uA. At 0.35 of the diode the start-up releases when the core passes a
+third of its current at every corner, and settling is 0.25 to 0.40 us.
+
+Bias line spread over corners
+-----------------------------
+
+The constant-gm core holds its lines at 9.98 uA at tt but 6.32 uA at slow and 16.3 uA at fast,
+against about 30% planned. In weak inversion the core current is n kT ln 4 / (q R), so it follows
+absolute temperature over R, and slow (-40 C, wcs rppd) and fast (125 C, bcs rppd) add both
+spreads. Moderate and strong inversion were worse. The spread is kept, because the consumers'
+gm stays near ln 4 / R. A temperature-falling loop summed into the mirrors would bring the spread
+near 15% at the cost of gm at 125 C (hand estimate, not simulated).
+
+Active output common mode 17 mV high
+------------------------------------
+
+With the real references in place of ideal ones, the active output common mode sat at 0.467 V at
+tt instead of 0.450 V, and the reset level at 0.313 V instead of 0.300 V. In reset each CMFB tail
+returns about 0.8 uA into vx, which sits on 11.5 kohm of ladder, so vx rose by about 10 mV and
+vrefcm, three units above it on the same ladder, by about 9 mV. vrefcm now has a ladder of its own
+(40 units of 6 kohm, 5 uA), and the stability bench's operating point gives 0.452 V active and
+0.298 V in reset. The bias block and its ladders draw 66 uA at tt.
+
+Both outputs latched high on a slow supply ramp
+-----------------------------------------------
+
+With a 10 us supply ramp at tt, both integrators came up with their outputs near vdd (output common
+mode 1.19 V) and stayed there. The 1 us ramp started normally. With the outputs high, Rf pulled the
+summing nodes up until the PMOS pair carried no current. The CMFB then turned its controlled loads
+off, but the fixed share of the first-stage load still held the first-stage nodes low, so the
+second stage stayed off and its PMOS loads held the outputs high. Each OTA now has a PMOS bleed of
+about 22 uA into each first-stage node, larger than the fixed load share (10 uA). With the pair
+off and the controlled loads off, the bleed lifts the first-stage nodes and the second stage pulls
+the outputs down. The controlled share rose from 25 to 52 uA to carry the bleed.
+
+Common-mode margin after the bleed
+----------------------------------
+
+Doubling the controlled load halved the common-mode phase margin (41 to 47 degrees at tt, crossover
+17 MHz). In weak inversion the CM loop gain follows the controlled current, and the wider loads
+doubled the capacitance on cmc. Source degeneration of the CMFB pair (4 kohm) brought the margin
+back only to 47 to 52 degrees, because the cmc pole stayed low. The controlled loads, the fixed
+loads and the cmc diodes now use L = 1.5 um instead of 3 um, which puts a quarter of the gate
+area on cmc. The degeneration was dropped again. The common-mode margins are 71 to 77 degrees at
+tt, and the differential loop gain at 100 kHz fell from 49.7 to 47.6 dB. A controlled load of
+5.15 times the cmc diode centres the active common mode at 0.450 V and the reset level at 0.296 V.
+
+Operating point of the whole filter
+-----------------------------------
+
+An op analysis of the whole filter failed at every corner, because the summing nodes of whichever
+integrator is active at t = 0 have no DC path. The benches that need a solved start set .ic on the
+floating nodes (the hold plates of integrator 1 and the summing and hold nodes of integrator 2,
+since the clock starts low) and use the operating point of the transient, which applies them. With
+only those nodes held, OTA2's offset railed its output during the operating point and charged CI2
+and CQ2 with it, and the first output samples of a mismatch run sat up to 133 mV off. Integrator
+2's outputs are now held at the active common mode too.
