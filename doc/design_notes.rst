@@ -129,3 +129,11 @@ since the clock starts low) and use the operating point of the transient, which 
 only those nodes held, OTA2's offset railed its output during the operating point and charged CI2
 and CQ2 with it, and the first output samples of a mismatch run sat up to 133 mV off. Integrator
 2's outputs are now held at the active common mode too.
+
+Timestep too small at 125 C
+---------------------------
+
+The tone bench at tt and 125 C stopped at 2.85 us with 'timestep too small' at the input node, with
+the default trapezoidal integration. Gear integration passed but took 1.3 times as long. The
+transient benches now use trapezoidal integration with xmu = 0.4, which damps its ringing and passed
+the same case in 169 s against 207 s for gear (3.2 us of the tone bench, four runs at once).
