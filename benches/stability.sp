@@ -109,8 +109,6 @@ rdhb2n hb2n sum_dc 10meg
 
 .option method=gear reltol=1e-4
 
-.option method=gear reltol=1e-4
-
 .control
 set num_threads=1
 set norefvalue

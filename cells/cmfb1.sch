@@ -14,7 +14,7 @@ C {ipin.sym} -200 180 0 0 {name=p7 lab=reset_b}
 C {ipin.sym} -200 210 0 0 {name=p8 lab=ibias}
 C {iopin.sym} -200 240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -200 270 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
@@ -32,12 +32,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=bp}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=bp}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
 T {tail diode: 1/4 of the tail} 460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M4 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M4 l=0.26u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=bp}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=ctail}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {tail: 20 uA} 720 50 0 0 0.2 0.2 {}
+T {tail: 20 uA, 2 um fingers like its diode} 720 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M5 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=ctail}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=sense}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vrefcm}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=cmr}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=ctail}
 T {compare pair: matched to M5} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=1.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=cmc}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=vss}
-T {cmc diode: mirrors into the ota loads at 5.15x} -60 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=M8 l=1.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cmc diode: 2 um, the finger width of the ota loads it mirrors into; low enough that the pair above keeps its headroom at 125 C} -60 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=M8 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l29 lab=cmr}
 C {lab_pin.sym} 240 220 0 0 {name=l30 lab=cmr}
 C {lab_pin.sym} 280 250 0 1 {name=l31 lab=vss}

@@ -12,12 +12,12 @@ C {ipin.sym} -200 120 0 0 {name=p5 lab=cmc}
 C {ipin.sym} -200 150 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -200 180 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 210 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {bias diode: 10 uA in from the bias block} -60 50 0 0 0.2 0.2 {}
+T {bias diode: 10 uA in from the bias block, 1 um fingers like its mirrors} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=bp_tail}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
@@ -60,25 +60,25 @@ C {lab_pin.sym} 240 220 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 280 250 0 1 {name=l31 lab=xn}
 C {lab_pin.sym} 280 220 0 1 {name=l32 lab=tail}
 T {input: matched to M7} 200 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M9 l=1.5u w=5.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M9 l=1.5u w=10.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} 500 220 0 0 {name=l34 lab=cmc}
 C {lab_pin.sym} 540 250 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 540 220 0 1 {name=l36 lab=vss}
-T {load under cmfb: 52 uA, 5.15x the cmc diode; short channel keeps the cmc pole above the cm crossover} 460 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=M10 l=1.5u w=5.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load under cmfb: 52 uA, 5.25x the cmc diode in like fingers; short channel keeps the cmc pole above the cm crossover} 460 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=M10 l=1.5u w=10.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l37 lab=xn}
 C {lab_pin.sym} 760 220 0 0 {name=l38 lab=cmc}
 C {lab_pin.sym} 800 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 800 220 0 1 {name=l40 lab=vss}
 T {load under cmfb: matched to M9} 720 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=M11 l=1.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=M11 l=3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 1 {name=l41 lab=xp}
 C {lab_pin.sym} 1020 220 0 0 {name=l42 lab=ibias}
 C {lab_pin.sym} 1060 250 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1060 220 0 1 {name=l44 lab=vss}
-T {fixed load: 10 uA lowers the cm loop gain, kept under the bleed} 980 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M12 l=1.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed load: 10 uA, a copy of the bias diode finger for finger, kept under the bleed} 980 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M12 l=3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 1 {name=l45 lab=xn}
 C {lab_pin.sym} 1280 220 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 1320 250 0 1 {name=l47 lab=vss}
@@ -96,13 +96,13 @@ C {lab_pin.sym} 240 440 0 0 {name=l54 lab=xn}
 C {lab_pin.sym} 280 470 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 280 440 0 1 {name=l56 lab=vss}
 T {second stage: matched to M13} 200 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=M15 l=0.5u w=88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=M15 l=0.5u w=88u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 500 440 0 0 {name=l58 lab=bp_load}
 C {lab_pin.sym} 540 470 0 1 {name=l59 lab=outp}
 C {lab_pin.sym} 540 440 0 1 {name=l60 lab=vdd}
 T {second-stage load: 0.4 V headroom at 1.08 V} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M16 l=0.5u w=88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M16 l=0.5u w=88u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 760 440 0 0 {name=l62 lab=bp_load}
 C {lab_pin.sym} 800 470 0 1 {name=l63 lab=outn}
@@ -124,14 +124,14 @@ C {sg13g2_pr/cap_cmim.sym} 260 660 0 0 {name=C2 model=cap_cmim w=30.5e-6 l=30.5e
 C {lab_pin.sym} 260 630 0 0 {name=l71 lab=zn}
 C {lab_pin.sym} 260 690 0 0 {name=l72 lab=outn}
 T {miller cap: matched to C1} 200 710 0 0 0.2 0.2 {}
-T {bleed: 20 uA, above the fixed load, so a start with both outputs high cannot hold} 1500 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M17 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleed: 20 uA, 4x the load diode in like fingers, above the fixed load, so a start with both outputs high cannot hold} 1500 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M17 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=lM17s lab=vdd}
 C {lab_pin.sym} 1540 0 0 0 {name=lM17g lab=bp_load}
 C {lab_pin.sym} 1580 30 0 0 {name=lM17d lab=xp}
 T {bleed: matched to M17} 1760 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 0 0 0 {name=lM17b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=M18 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=M18 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=lM18s lab=vdd}
 C {lab_pin.sym} 1800 0 0 0 {name=lM18g lab=bp_load}
 C {lab_pin.sym} 1840 30 0 0 {name=lM18d lab=xn}

@@ -137,3 +137,36 @@ The tone bench at tt and 125 C stopped at 2.85 us with 'timestep too small' at t
 the default trapezoidal integration. Gear integration passed but took 1.3 times as long. The
 transient benches now use trapezoidal integration with xmu = 0.4, which damps its ringing and passed
 the same case in 169 s against 207 s for gear (3.2 us of the tone bench, four runs at once).
+
+S1 hold leakage of integrator 2
+-------------------------------
+
+The hold guard bench (schematic, fast corner) loses 0.028% of the full-scale CI1 charge in one
+hold, inside the 0.03% allocation, but 0.32% of the CI2 charge. At full scale the floating CI2
+plate sits at -0.08 V, so the 1/0.13 um S1 conducts in subthreshold and its drain junction is
+forward biased by 80 mV at 125 C. Attempt 1: S1 of integrator 2 as two 1/0.13 um devices in
+series cut the loss to 0.12%, still four times the allocation, because the junction current of the
+outer device remains. The figure stays a listed miss until the corners are worked. The thd row at
+125 C shows what the loss costs.
+
+Common mode lost at the fast corner
+-----------------------------------
+
+At ff, 1.32 V, 125 C the response bench gave 357 kHz and -1.3 dB of DC gain, and the tone bench
+-22.8 dBc, while the cold corners were clean. The active output common mode sat at 0.17 to 0.19 V
+instead of 0.495 V. The cmc diode (1/1.5 um) needed 0.65 V at 125 C, about the source voltage of
+the CMFB comparison pair, so the pair's cmc side ran out of headroom and could not deliver the
+controlled load current. The cmc diode is now 2 um wide and the controlled loads 10.5 um, which
+lowers cmc to 0.49 V at fast.
+
+Common mode spread by unlike fingers
+------------------------------------
+
+After that fix the active common mode still moved by 39 mV over the corners (+27 mV at slow, -12 mV
+at fast). The mirrors paired devices of unlike finger widths (the 2 um cmc diode against 5 um load
+fingers, a 1 um bleed finger against a 2 um diode, 4 um CMFB tail fingers against a 2 um diode),
+and the kit's narrow-width effect moved their ratios with the corner: the 5:1 load mirror read 6.4
+at slow, 5.65 at tt and 5.2 at fast. Every mirror now pairs devices of equal finger width and
+length. In the stability bench's operating point the active common mode is within 8 mV of
+0.375 VDD and the reset level within 11 mV of 0.25 VDD at tt, slow and fast, and every phase
+margin is 59 degrees or more.
