@@ -60,13 +60,13 @@ C {lab_pin.sym} 240 220 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 280 250 0 1 {name=l31 lab=xn}
 C {lab_pin.sym} 280 220 0 1 {name=l32 lab=tail}
 T {input: matched to M7} 200 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M9 l=1.5u w=10.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M9 l=1.5u w=11u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} 500 220 0 0 {name=l34 lab=cmc}
 C {lab_pin.sym} 540 250 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 540 220 0 1 {name=l36 lab=vss}
-T {load under cmfb: 52 uA, 5.25x the cmc diode in like fingers; short channel keeps the cmc pole above the cm crossover} 460 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=M10 l=1.5u w=10.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load under cmfb: 55 uA, 5.5x the cmc diode in like fingers; short channel keeps the cmc pole above the cm crossover} 460 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=M10 l=1.5u w=11u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l37 lab=xn}
 C {lab_pin.sym} 760 220 0 0 {name=l38 lab=cmc}
 C {lab_pin.sym} 800 250 0 1 {name=l39 lab=vss}

@@ -134,9 +134,10 @@ Timestep too small at 125 C
 ---------------------------
 
 The tone bench at tt and 125 C stopped at 2.85 us with 'timestep too small' at the input node, with
-the default trapezoidal integration. Gear integration passed but took 1.3 times as long. The
-transient benches now use trapezoidal integration with xmu = 0.4, which damps its ringing and passed
-the same case in 169 s against 207 s for gear (3.2 us of the tone bench, four runs at once).
+the default trapezoidal integration. Trapezoidal integration with xmu = 0.4 passed that case, but
+the response bench at the fast corner then stopped the same way at 0.55 us. Gear integration passed
+both and takes about 1.2 times as long as damped trapezoidal integration, so every transient bench
+now uses it.
 
 S1 hold leakage of integrator 2
 -------------------------------

@@ -19,7 +19,7 @@ xadcn outn sample clear ref 0 adc_load
 .ic v(outp)={vdd} v(outn)={vdd} v(xdut.v1p)={vdd} v(xdut.v1n)={vdd}
 .ic v(xdut.xint1.sum_p)={vdd} v(xdut.xint1.sum_n)={vdd} v(xdut.xint2.sum_p)={vdd} v(xdut.xint2.sum_n)={vdd}
 
-.option reltol=1e-4 xmu=0.4
+.option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
 .control
 set num_threads=1
