@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry records a design failure met while building hokfilt: what failed, its cause and its
-fix. Figures come from schematic simulations in ngspice with the kit's models at the corner named.
+fix. Every figure comes from a schematic simulation in ngspice with the kit's models, at the corner
+named. Loop figures come from the stability bench, timing from the clock generator bench, bias
+figures from the bias bench, and whole-filter figures from the bench that the entry names. Entries
+are in the order met, so a later entry can change a figure quoted in an earlier one.
 
 Floating resistor bodies
 ------------------------
@@ -35,14 +38,14 @@ Common-mode phase margin after the long loads
 With the first-stage loads at L = 3 um the common-mode margin fell to 58 degrees at tt, because the
 pole at cmc (the CMFB diode and four load gates) dropped into the common-mode loop. Halving the
 widths of the cmc diode, the controlled loads and the fixed loads (same ratios) moved that pole up
-and lowered the common-mode loop gain. The common-mode margins are now 67 to 83 degrees.
+and lowered the common-mode loop gain. The common-mode margins then read 67 to 83 degrees.
 
 Integrator 1 amplify margin
 ---------------------------
 
 The differential amplify margin of integrator 1 was 61 degrees at tt with a 1 kohm nulling
-resistor. 1.8 kohm moves the left-half-plane zero near the output pole, and the margins are now 60
-to 96 degrees over the three corners.
+resistor. 1.8 kohm moves the left-half-plane zero near the output pole, and the margins then read
+60 to 96 degrees over the three corners.
 
 Rf switch resistance
 --------------------

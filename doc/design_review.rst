@@ -26,7 +26,7 @@ the model.
      - Chain budgeted: tau 4 ns in both loops, GBW 60 MHz, second-stage gm 2.0 mS, slew at most
        8 ns, linear error measured per corner.
      - settling guard bench; f3db and function rows at every corner; model_f3db row
-     - RESULT_R1
+     - Settling guard (schematic, make guards): integrator 1 0.01%, -0.90%, -0.05% and integrator 2 0.15%, -7.2%, -0.51% at tt, slow, fast. Integrator 2 misses at slow and is listed. Whole filter (schematic, sign-off run of 2026-12-20): f3db 496.4, 489.4 and 495.4 kHz at tt, slow and fast, met.
    * - R2
      - S1 hold-switch leakage at 125 C
      - In the hold S1 has its gate at 0 and its source near 0 V, so it conducts in subthreshold.
@@ -36,7 +36,7 @@ the model.
      - S1 of minimum length and the least width the amplify-loop phase margin allows. Charge lost
        in one hold at ff, 1.32 V, 125 C must stay under 0.03% of full-scale CI charge.
      - hold guard bench at the fast corner; thd row at 125 C on every corner
-     - RESULT_R2
+     - Hold guard (schematic, fast): 0.028% for CI1, 0.32% for CI2, a listed miss. A stack of two S1 devices gave 0.12%. THD at 125 C (schematic, same run): -63.4, -54.5 and -63.8 dBc at tt, slow and fast. The slow point misses and is listed as open.
    * - R3
      - PMOS input-pair headroom at the slow corner, and a latched start
      - At ss, -40 C, 1.08 V a short-channel pair saturates only 30 to 110 mV above VOCM_R. With
@@ -47,7 +47,7 @@ the model.
        VOCM_R + 0.15 V at the slow corner, CMFB controlling enough load current.
      - startup rows (1 us and 10 us ramps) at every corner; forced-start guard bench at the slow
        corner
-     - RESULT_R3
+     - Forced start (schematic, slow, both outputs and summing nodes at vdd): recovery in 0.40 us and 0.45 us. The first cut latched high on a 10 us ramp until a first-stage bleed was added. startup_cm (same run): at most 1.57 us over both ramps and all corners, met.
    * - R4
      - Reset loop slower than budgeted, and its resistance spread over corners
      - With Rf and Rin made of switch resistance alone their value moves 1.6 to 1.8 times between
@@ -59,7 +59,7 @@ the model.
        at typical, residue under 0.5%.
      - pm_int1_reset, pm_int2_reset and their common-mode rows at every corner; settling guard
        bench
-     - RESULT_R4
+     - Reset margins (schematic, same run): integrator 1 72.7 to 77.6 degrees, integrator 2 86.9 to 93.2 degrees, common mode 58.1 to 70.3 degrees, met at every corner.
    * - R5
      - CI CPU budget left out the planted faults
      - A fault on the thd row reruns it at every corner (48 CPU-minutes), one on offset 90, which
@@ -68,7 +68,7 @@ the model.
      - Faults aim at short rows (stability, own checks), offset runs 25 cycles from a solved
        start. Budget 240 CPU-minutes and 35 minutes on 8 cores.
      - wall time of the whole signoff run, recorded at each landing
-     - RESULT_R5
+     - The whole signoff run took 35.0 minutes on 8 cores (1987 s for the rows, 115 s for the two faults), at the 35-minute budget. The benches run with gear integration, which costs about 1.2 times damped trapezoidal integration but was the only setting without a 'timestep too small' failure.
    * - R6
      - Cinj1 fell onto a floating summing node
      - Cinj1 followed phi1, so its falling edge came after S1 opened and before the reset network
@@ -77,7 +77,7 @@ the model.
      - cinj rises with phi1 and falls only after phi2e has closed the reset network of
        integrator 1.
      - clockgen guard bench (cinj_fall_ns); response row
-     - RESULT_R6
+     - Clockgen guard (schematic): cinj falls 1.02 to 1.32 ns after phi2e reaches 90%, at every corner.
    * - R7
      - Input network left the C11 plate short of vss
      - One shunt behind two series sections leaves Ron/(2 kohm + Ron) of the input, a gain error
@@ -85,7 +85,7 @@ the model.
      - minor
      - Each 1 kohm section has its own shunt, so the residue is about 0.1%.
      - function and function_tt rows
-     - RESULT_R7
+     - function (same run): DC gain -0.08, 0.03 and -0.13 dB at tt, slow and fast; function_tt -0.12 dB, met.
    * - R8
      - Floating-plate excursion understated
      - VG2 sits 12 to 15 mV below VOCM_R, so the CI2 plate reaches -0.05 to -0.08 V at full
@@ -93,14 +93,14 @@ the model.
      - minor
      - Figures corrected. The leakage itself is R2.
      - hold guard bench
-     - RESULT_R8
+     - Hold guard, as R2.
    * - R9
      - Output sampling instant defined inconsistently
      - H(z) holds only when input and output are both taken at the same fall of phi2e.
      - minor
      - Both sampled at the same fall of phi2e. W(n) depends on U(n-1).
      - test of the response script with a known impulse response
-     - RESULT_R9
+     - pytest test_response_script_on_a_known_biquad passes (500 kHz within 0.1%).
    * - R10
      - MIM area underestimated
      - 105 units of 250 fF are 17,500 um2, and the dummy ring and the cmref decoupling bring the
@@ -108,7 +108,7 @@ the model.
      - minor
      - Area budget corrected.
      - area of the drawn integrator 1
-     - RESULT_R10
+     - Not covered yet: integrator 1 is not drawn.
 
 Not reviewed: CMFB loop stability in detail, the clock generator's delays over corners, the
 beta multiplier's start-up circuit, 1/f noise, and MIM mismatch.

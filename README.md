@@ -26,7 +26,38 @@ Only `signoff run signoff/hokfilt.toml` ending in SIGNOFF PASS is signed off. Th
 come from the run named under the table, on schematics with estimated wire loads. The model and the
 drawn core are not built yet, so no figure comes from either.
 
-RESULTS_TABLE
+Figures from the sign-off run of 2026-12-20 (`signoff run signoff/hokfilt.toml` in `make test` on a clean clone, 00:04 to 00:39 UTC), on schematics:
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| f3db (kHz) | 470 to 530 | 496.4 | 489.4 | 495.4 | met |
+| function: DC gain of the impulse response (dB) | -1 to 1 | -0.08 | 0.03 | -0.13 | met |
+| function_tt: gain of the fs/64 tone (dB) | -0.5 to 0.5 | -0.12 | | | met |
+| thd at -40 C (dBc) | at most -55 | -85.4 | -80.6 | -84.4 | met |
+| thd at 125 C (dBc) | at most -55 | -63.4 | -54.5 | -63.8 | missed at slow |
+| offset, sigma of 20 mismatch samples (mV) | at most 4 | 1.87 | | | met |
+| pm_int1_amplify (deg) | at least 55 | 65.6 | 59.4 | 64.3 | met |
+| pm_int1_reset (deg) | at least 55 | 75.5 | 77.6 | 72.7 | met |
+| pm_int2_amplify (deg) | at least 55 | 85.1 | 84.5 | 82.0 | met |
+| pm_int2_reset (deg) | at least 55 | 90.4 | 93.2 | 86.9 | met |
+| cm_pm_int1_amplify (deg) | at least 55 | 69.5 | 75.5 | 63.2 | met |
+| cm_pm_int1_reset (deg) | at least 55 | 66.3 | 70.3 | 60.3 | met |
+| cm_pm_int2_amplify (deg) | at least 55 | 65.7 | 70.4 | 59.9 | met |
+| cm_pm_int2_reset (deg) | at least 55 | 63.9 | 68.2 | 58.1 | met |
+| startup_cm, 1 us ramp (us) | at most 3 | 0.15 | 0.15 | 0.23 | met |
+| startup_cm, 10 us ramp (us) | at most 3 | 0.65 | 0 | 1.57 | met |
+| startup_bias, 1 us ramp (us) | at most 3 | 0.40 | 0.34 | 0.28 | met |
+| startup_bias, 10 us ramp (us) | at most 3 | 0 | 0 | 0 | met |
+| supply_current at 1.2 V, 27 C (mA) | at most 1.8 | 1.34 | | | met |
+| noise (uVrms) | at most 300 | | | | not built |
+| model_f3db (%) | at most 3 | | | | not built |
+| thd_stretch at tt (dBc) | at most -65 | -81.9 | | | met (stretch) |
+| sndr_stretch (dB) | at least 60 | | | | not built (stretch) |
+
+The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
+fast (ff, 1.32 V, 125 C, bcs). The thd row is also run at the other temperature end of each corner,
+and the offset row at tt with fixed-seed mismatch. The run ended SIGNOFF FAIL before the thd miss was
+listed as open, so this version is not signed off.
 
 Open items are listed, with their reasons, in `signoff/pending`.
 
