@@ -23,6 +23,7 @@ deps:
 
 main: deps netlist
 	$(PYTHON) -m hokfilt.run response thd --corner tt
+	$(PYTHON) -m hokfilt.plot
 
 test: deps netlist pytest guards signoff
 

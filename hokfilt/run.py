@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,15 +98,22 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "build" / "runs"))
     args = parser.parse_args(argv)
     params = dict(item.split("=", 1) for item in args.param)
-    failed = 0
-    for bench in args.benches:
+
+    def attempt(bench):
         try:
-            found = run(bench, args.corner, Path(args.folder) / f"{bench}.{args.corner}", params)
+            return run(bench, args.corner, Path(args.folder) / f"{bench}.{args.corner}", params)
         except RunError as error:
-            print(f"{bench} {args.corner}: FAILED: {error}")
+            return error
+
+    with ThreadPoolExecutor(max_workers=len(args.benches)) as pool:
+        outcomes = list(pool.map(attempt, args.benches))
+    failed = 0
+    for bench, found in zip(args.benches, outcomes):
+        if isinstance(found, RunError):
+            print(f"{bench} {args.corner}: FAILED: {found}")
             failed += 1
-            continue
-        print(f"{bench} {args.corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in found.items()))
+        else:
+            print(f"{bench} {args.corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in found.items()))
     return 1 if failed else 0
 
 

@@ -194,3 +194,14 @@ def test_offset_script_keeps_its_sign(tmp_path):
     outputs = np.full(30, -0.0021)
     write_wrdata(tmp_path / "offset.txt", strobe_waveforms(outputs, np.zeros(30)))
     assert post.offset(tmp_path, 1.2)["offset_mv"] == pytest.approx(-2.1, abs=1e-6)
+
+
+def test_ideal_biquad_of_the_capacitor_plan():
+    # the plan's ratios give 499 kHz, 0 dB at DC, -0.04 dB at fs/64 and -26.3 dB at 2.5 MHz
+    from hokfilt import plot
+    from scipy import optimize
+    f3db = optimize.brentq(lambda f: abs(plot.ideal_response(f, RATE)) - 1 / np.sqrt(2), 1e5, 2e6)
+    assert f3db == pytest.approx(499e3, rel=2e-3)
+    assert abs(plot.ideal_response(1.0, RATE)) == pytest.approx(1.0, rel=1e-9)
+    assert 20 * np.log10(abs(plot.ideal_response(156.25e3, RATE))) == pytest.approx(-0.04, abs=0.01)
+    assert 20 * np.log10(abs(plot.ideal_response(2.5e6, RATE))) == pytest.approx(-26.3, abs=0.05)
