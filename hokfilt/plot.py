@@ -14,7 +14,7 @@ from . import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# ideal capacitor ratios of the plan, in units of 250 fF
+# ideal capacitor ratios, in units of 250 fF
 C11, C12, CI1, C21, CI2, CQ2 = 4, 4, 22, 6, 9, 5
 
 

@@ -197,7 +197,7 @@ def test_offset_script_keeps_its_sign(tmp_path):
 
 
 def test_ideal_biquad_of_the_capacitor_plan():
-    # the plan's ratios give 499 kHz, 0 dB at DC, -0.04 dB at fs/64 and -26.3 dB at 2.5 MHz
+    # the ideal ratios give 499 kHz, 0 dB at DC, -0.04 dB at fs/64 and -26.3 dB at 2.5 MHz
     from hokfilt import plot
     from scipy import optimize
     f3db = optimize.brentq(lambda f: abs(plot.ideal_response(f, RATE)) - 1 / np.sqrt(2), 1e5, 2e6)
