@@ -174,3 +174,21 @@ at slow, 5.65 at tt and 5.2 at fast. Every mirror now pairs devices of equal fin
 length. In the stability bench's operating point the active common mode is within 8 mV of
 0.375 VDD and the reset level within 11 mV of 0.25 VDD at tt, slow and fast, and every phase
 margin is 59 degrees or more.
+
+THD at the slow corner and 125 C
+--------------------------------
+
+In the sign-off run of 2026-12-20 the tone bench gave -54.5 dBc at ss, 1.08 V, 125 C, against
+-55 dBc, while the other five points gave -85.4 to -63.4 dBc. The three 125 C points are the worst,
+so charge lost from the floating CI plates in the hold (see the S1 entry above) is the first
+suspect, and the slow settling of integrator 2 below is the second. No fix has been tried yet, so
+the row stands open with this figure.
+
+Integrator 2 settling at the slow corner
+----------------------------------------
+
+The settling guard bench compares each integrator's step at its 10 MHz sampling instant with the
+same step taken from a 2.5 MHz clock. Integrator 2 is 7.2% short at ss, 1.08 V, -40 C (1.1 mV on a
+16.5 mV step), against 0.15% at tt and 0.51% at fast. At that corner the bias lines carry 0.63 of
+their nominal current, and OTA2 drives CI2, CQ2, C12 and the 1 pF ADC load. The f3db (489.4 kHz)
+and DC gain (0.03 dB) rows still meet at slow. No fix has been tried yet.
