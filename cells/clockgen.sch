@@ -354,13 +354,25 @@ C {lab_pin.sym} 4500 2010 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 4460 2040 0 0 {name=l226 lab=phase2}
 C {lab_pin.sym} 4500 2070 0 0 {name=l227 lab=sample_b}
 C {lab_pin.sym} 4500 2040 0 0 {name=l228 lab=vdd}
-T {strobe predriver: fanout 4} 4550 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4480 2160 0 0 {name=M58 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strobe NAND: fanout 4 on the driver} 4550 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4980 2040 0 0 {name=M79 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5000 2010 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 4960 2040 0 0 {name=l314 lab=sample_enable}
+C {lab_pin.sym} 5000 2070 0 0 {name=l315 lab=sample_b}
+C {lab_pin.sym} 5000 2040 0 0 {name=l316 lab=vdd}
+T {strobe NAND: ends sample early, size as M57} 5050 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 2160 0 0 {name=M58 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 2130 0 0 {name=l229 lab=sample_b}
 C {lab_pin.sym} 4460 2160 0 0 {name=l230 lab=phase2}
-C {lab_pin.sym} 4500 2190 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 4500 2190 0 0 {name=l231 lab=sample_b_stack}
 C {lab_pin.sym} 4500 2160 0 0 {name=l232 lab=vss}
-T {N half of P for equal edges} 4550 2150 0 0 0.2 0.2 {}
+T {strobe NAND: series N at P width} 4550 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 2280 0 0 {name=M80 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4500 2250 0 0 {name=l317 lab=sample_b_stack}
+C {lab_pin.sym} 4460 2280 0 0 {name=l318 lab=sample_enable}
+C {lab_pin.sym} 4500 2310 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 4500 2280 0 0 {name=l320 lab=vss}
+T {strobe NAND: series N at P width} 4550 2270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 2480 0 0 {name=M59 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 2450 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 60 2480 0 0 {name=l234 lab=sample_b}
@@ -481,3 +493,27 @@ C {lab_pin.sym} 2260 3040 0 0 {name=l310 lab=inject_2}
 C {lab_pin.sym} 2300 3070 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 2300 3040 0 0 {name=l312 lab=vss}
 T {N half of P for equal edges} 2350 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3380 2920 0 0 {name=M81 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3400 2890 0 0 {name=l321 lab=vdd}
+C {lab_pin.sym} 3360 2920 0 0 {name=l322 lab=nor2}
+C {lab_pin.sym} 3400 2950 0 0 {name=l323 lab=sample_enable_b}
+C {lab_pin.sym} 3400 2920 0 0 {name=l324 lab=vdd}
+T {strobe delay: L 0.5 um sets sample about 1 ns ahead} 3450 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3380 3040 0 0 {name=M82 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3400 3010 0 0 {name=l325 lab=sample_enable_b}
+C {lab_pin.sym} 3360 3040 0 0 {name=l326 lab=nor2}
+C {lab_pin.sym} 3400 3070 0 0 {name=l327 lab=vss}
+C {lab_pin.sym} 3400 3040 0 0 {name=l328 lab=vss}
+T {N half of P for equal edges} 3450 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4480 2920 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4500 2890 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 4460 2920 0 0 {name=l330 lab=sample_enable_b}
+C {lab_pin.sym} 4500 2950 0 0 {name=l331 lab=sample_enable}
+C {lab_pin.sym} 4500 2920 0 0 {name=l332 lab=vdd}
+T {strobe delay: sharp edge into the NAND, fanout 2} 4550 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 3040 0 0 {name=M84 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4500 3010 0 0 {name=l333 lab=sample_enable}
+C {lab_pin.sym} 4460 3040 0 0 {name=l334 lab=sample_enable_b}
+C {lab_pin.sym} 4500 3070 0 0 {name=l335 lab=vss}
+C {lab_pin.sym} 4500 3040 0 0 {name=l336 lab=vss}
+T {N half of P for equal edges} 4550 3030 0 0 0.2 0.2 {}

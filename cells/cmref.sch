@@ -10,248 +10,158 @@ C {opin.sym} -200 -220 0 0 {name=p3 lab=vrefcm}
 C {opin.sym} -200 -180 0 0 {name=p4 lab=vx}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=vss}
-T {main ladder: 80 equal units in series, taps at 15, 20 and 30 units from vss} 0 -320 0 0 0.3 0.3 {}
-T {unit 2u x 7u, about 940 ohm: ladder near 16 uA at 1.2 V; wide units for matching} 0 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {main ladder: 50 equal units in series, vx at 4 and vocm_rst at 16 units from vss} 0 -320 0 0 0.3 0.3 {}
+T {unit 2u x 11.2u, about 1.5 kohm: ladder near 16 uA at 1.2 V, wide units for matching} 0 -280 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1a lab=n1}
 C {lab_pin.sym} 0 30 0 0 {name=l1b lab=vss}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R2 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R2 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l2a lab=n2}
 C {lab_pin.sym} 100 30 0 0 {name=l2b lab=n1}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R3 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R3 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3a lab=n3}
 C {lab_pin.sym} 200 30 0 0 {name=l3b lab=n2}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R4 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l4a lab=n4}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R4 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -30 0 0 {name=l4a lab=vx}
 C {lab_pin.sym} 300 30 0 0 {name=l4b lab=n3}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R5 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R5 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l5a lab=n5}
-C {lab_pin.sym} 400 30 0 0 {name=l5b lab=n4}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R6 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 30 0 0 {name=l5b lab=vx}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R6 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l6a lab=n6}
 C {lab_pin.sym} 500 30 0 0 {name=l6b lab=n5}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R7 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R7 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l7a lab=n7}
 C {lab_pin.sym} 600 30 0 0 {name=l7b lab=n6}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R8 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R8 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l8a lab=n8}
 C {lab_pin.sym} 700 30 0 0 {name=l8b lab=n7}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R9 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R9 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9a lab=n9}
 C {lab_pin.sym} 800 30 0 0 {name=l9b lab=n8}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R10 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R10 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l10a lab=n10}
 C {lab_pin.sym} 900 30 0 0 {name=l10b lab=n9}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R11 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R11 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l11a lab=n11}
 C {lab_pin.sym} 0 230 0 0 {name=l11b lab=n10}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R12 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R12 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l12a lab=n12}
 C {lab_pin.sym} 100 230 0 0 {name=l12b lab=n11}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R13 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R13 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l13a lab=n13}
 C {lab_pin.sym} 200 230 0 0 {name=l13b lab=n12}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R14 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R14 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l14a lab=n14}
 C {lab_pin.sym} 300 230 0 0 {name=l14b lab=n13}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R15 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 170 0 0 {name=l15a lab=vx}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R15 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 170 0 0 {name=l15a lab=n15}
 C {lab_pin.sym} 400 230 0 0 {name=l15b lab=n14}
-C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R16 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 170 0 0 {name=l16a lab=n16}
-C {lab_pin.sym} 500 230 0 0 {name=l16b lab=vx}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R17 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R16 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 170 0 0 {name=l16a lab=vocm_rst}
+C {lab_pin.sym} 500 230 0 0 {name=l16b lab=n15}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R17 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l17a lab=n17}
-C {lab_pin.sym} 600 230 0 0 {name=l17b lab=n16}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R18 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 230 0 0 {name=l17b lab=vocm_rst}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R18 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 170 0 0 {name=l18a lab=n18}
 C {lab_pin.sym} 700 230 0 0 {name=l18b lab=n17}
-C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R19 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R19 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l19a lab=n19}
 C {lab_pin.sym} 800 230 0 0 {name=l19b lab=n18}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R20 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l20a lab=vocm_rst}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R20 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 170 0 0 {name=l20a lab=n20}
 C {lab_pin.sym} 900 230 0 0 {name=l20b lab=n19}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R21 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R21 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l21a lab=n21}
-C {lab_pin.sym} 0 430 0 0 {name=l21b lab=vocm_rst}
-C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=R22 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 430 0 0 {name=l21b lab=n20}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=R22 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 370 0 0 {name=l22a lab=n22}
 C {lab_pin.sym} 100 430 0 0 {name=l22b lab=n21}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R23 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R23 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l23a lab=n23}
 C {lab_pin.sym} 200 430 0 0 {name=l23b lab=n22}
-C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=R24 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=R24 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 370 0 0 {name=l24a lab=n24}
 C {lab_pin.sym} 300 430 0 0 {name=l24b lab=n23}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R25 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R25 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l25a lab=n25}
 C {lab_pin.sym} 400 430 0 0 {name=l25b lab=n24}
-C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=R26 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=R26 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 370 0 0 {name=l26a lab=n26}
 C {lab_pin.sym} 500 430 0 0 {name=l26b lab=n25}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=R27 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=R27 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l27a lab=n27}
 C {lab_pin.sym} 600 430 0 0 {name=l27b lab=n26}
-C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=R28 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=R28 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l28a lab=n28}
 C {lab_pin.sym} 700 430 0 0 {name=l28b lab=n27}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R29 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R29 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l29a lab=n29}
 C {lab_pin.sym} 800 430 0 0 {name=l29b lab=n28}
-C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=R30 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 370 0 0 {name=l30a lab=vocm_act}
+C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=R30 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 370 0 0 {name=l30a lab=n30}
 C {lab_pin.sym} 900 430 0 0 {name=l30b lab=n29}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R31 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R31 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l31a lab=n31}
-C {lab_pin.sym} 0 630 0 0 {name=l31b lab=vocm_act}
-C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R32 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 630 0 0 {name=l31b lab=n30}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R32 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 570 0 0 {name=l32a lab=n32}
 C {lab_pin.sym} 100 630 0 0 {name=l32b lab=n31}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R33 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R33 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 0 {name=l33a lab=n33}
 C {lab_pin.sym} 200 630 0 0 {name=l33b lab=n32}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R34 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R34 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 0 {name=l34a lab=n34}
 C {lab_pin.sym} 300 630 0 0 {name=l34b lab=n33}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R35 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R35 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l35a lab=n35}
 C {lab_pin.sym} 400 630 0 0 {name=l35b lab=n34}
-C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=R36 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=R36 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 570 0 0 {name=l36a lab=n36}
 C {lab_pin.sym} 500 630 0 0 {name=l36b lab=n35}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R37 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R37 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l37a lab=n37}
 C {lab_pin.sym} 600 630 0 0 {name=l37b lab=n36}
-C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=R38 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=R38 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 570 0 0 {name=l38a lab=n38}
 C {lab_pin.sym} 700 630 0 0 {name=l38b lab=n37}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R39 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R39 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l39a lab=n39}
 C {lab_pin.sym} 800 630 0 0 {name=l39b lab=n38}
-C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R40 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R40 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 0 {name=l40a lab=n40}
 C {lab_pin.sym} 900 630 0 0 {name=l40b lab=n39}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R41 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R41 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l41a lab=n41}
 C {lab_pin.sym} 0 830 0 0 {name=l41b lab=n40}
-C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=R42 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=R42 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 770 0 0 {name=l42a lab=n42}
 C {lab_pin.sym} 100 830 0 0 {name=l42b lab=n41}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R43 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R43 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 770 0 0 {name=l43a lab=n43}
 C {lab_pin.sym} 200 830 0 0 {name=l43b lab=n42}
-C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=R44 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=R44 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 770 0 0 {name=l44a lab=n44}
 C {lab_pin.sym} 300 830 0 0 {name=l44b lab=n43}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R45 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R45 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l45a lab=n45}
 C {lab_pin.sym} 400 830 0 0 {name=l45b lab=n44}
-C {sg13g2_pr/rppd.sym} 500 800 0 0 {name=R46 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 800 0 0 {name=R46 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 770 0 0 {name=l46a lab=n46}
 C {lab_pin.sym} 500 830 0 0 {name=l46b lab=n45}
-C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=R47 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=R47 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 770 0 0 {name=l47a lab=n47}
 C {lab_pin.sym} 600 830 0 0 {name=l47b lab=n46}
-C {sg13g2_pr/rppd.sym} 700 800 0 0 {name=R48 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 800 0 0 {name=R48 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 770 0 0 {name=l48a lab=n48}
 C {lab_pin.sym} 700 830 0 0 {name=l48b lab=n47}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=R49 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=R49 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 0 0 {name=l49a lab=n49}
 C {lab_pin.sym} 800 830 0 0 {name=l49b lab=n48}
-C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=R50 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 770 0 0 {name=l50a lab=n50}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=R50 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 770 0 0 {name=l50a lab=vdd}
 C {lab_pin.sym} 900 830 0 0 {name=l50b lab=n49}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R51 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 970 0 0 {name=l51a lab=n51}
-C {lab_pin.sym} 0 1030 0 0 {name=l51b lab=n50}
-C {sg13g2_pr/rppd.sym} 100 1000 0 0 {name=R52 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 970 0 0 {name=l52a lab=n52}
-C {lab_pin.sym} 100 1030 0 0 {name=l52b lab=n51}
-C {sg13g2_pr/rppd.sym} 200 1000 0 0 {name=R53 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 970 0 0 {name=l53a lab=n53}
-C {lab_pin.sym} 200 1030 0 0 {name=l53b lab=n52}
-C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=R54 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 970 0 0 {name=l54a lab=n54}
-C {lab_pin.sym} 300 1030 0 0 {name=l54b lab=n53}
-C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=R55 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 970 0 0 {name=l55a lab=n55}
-C {lab_pin.sym} 400 1030 0 0 {name=l55b lab=n54}
-C {sg13g2_pr/rppd.sym} 500 1000 0 0 {name=R56 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 970 0 0 {name=l56a lab=n56}
-C {lab_pin.sym} 500 1030 0 0 {name=l56b lab=n55}
-C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=R57 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 970 0 0 {name=l57a lab=n57}
-C {lab_pin.sym} 600 1030 0 0 {name=l57b lab=n56}
-C {sg13g2_pr/rppd.sym} 700 1000 0 0 {name=R58 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 970 0 0 {name=l58a lab=n58}
-C {lab_pin.sym} 700 1030 0 0 {name=l58b lab=n57}
-C {sg13g2_pr/rppd.sym} 800 1000 0 0 {name=R59 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 970 0 0 {name=l59a lab=n59}
-C {lab_pin.sym} 800 1030 0 0 {name=l59b lab=n58}
-C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=R60 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 970 0 0 {name=l60a lab=n60}
-C {lab_pin.sym} 900 1030 0 0 {name=l60b lab=n59}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R61 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l61a lab=n61}
-C {lab_pin.sym} 0 1230 0 0 {name=l61b lab=n60}
-C {sg13g2_pr/rppd.sym} 100 1200 0 0 {name=R62 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1170 0 0 {name=l62a lab=n62}
-C {lab_pin.sym} 100 1230 0 0 {name=l62b lab=n61}
-C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=R63 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1170 0 0 {name=l63a lab=n63}
-C {lab_pin.sym} 200 1230 0 0 {name=l63b lab=n62}
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R64 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1170 0 0 {name=l64a lab=n64}
-C {lab_pin.sym} 300 1230 0 0 {name=l64b lab=n63}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R65 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1170 0 0 {name=l65a lab=n65}
-C {lab_pin.sym} 400 1230 0 0 {name=l65b lab=n64}
-C {sg13g2_pr/rppd.sym} 500 1200 0 0 {name=R66 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 1170 0 0 {name=l66a lab=n66}
-C {lab_pin.sym} 500 1230 0 0 {name=l66b lab=n65}
-C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=R67 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l67a lab=n67}
-C {lab_pin.sym} 600 1230 0 0 {name=l67b lab=n66}
-C {sg13g2_pr/rppd.sym} 700 1200 0 0 {name=R68 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1170 0 0 {name=l68a lab=n68}
-C {lab_pin.sym} 700 1230 0 0 {name=l68b lab=n67}
-C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R69 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1170 0 0 {name=l69a lab=n69}
-C {lab_pin.sym} 800 1230 0 0 {name=l69b lab=n68}
-C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=R70 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1170 0 0 {name=l70a lab=n70}
-C {lab_pin.sym} 900 1230 0 0 {name=l70b lab=n69}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R71 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l71a lab=n71}
-C {lab_pin.sym} 0 1430 0 0 {name=l71b lab=n70}
-C {sg13g2_pr/rppd.sym} 100 1400 0 0 {name=R72 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1370 0 0 {name=l72a lab=n72}
-C {lab_pin.sym} 100 1430 0 0 {name=l72b lab=n71}
-C {sg13g2_pr/rppd.sym} 200 1400 0 0 {name=R73 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1370 0 0 {name=l73a lab=n73}
-C {lab_pin.sym} 200 1430 0 0 {name=l73b lab=n72}
-C {sg13g2_pr/rppd.sym} 300 1400 0 0 {name=R74 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1370 0 0 {name=l74a lab=n74}
-C {lab_pin.sym} 300 1430 0 0 {name=l74b lab=n73}
-C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=R75 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1370 0 0 {name=l75a lab=n75}
-C {lab_pin.sym} 400 1430 0 0 {name=l75b lab=n74}
-C {sg13g2_pr/rppd.sym} 500 1400 0 0 {name=R76 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 1370 0 0 {name=l76a lab=n76}
-C {lab_pin.sym} 500 1430 0 0 {name=l76b lab=n75}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=R77 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1370 0 0 {name=l77a lab=n77}
-C {lab_pin.sym} 600 1430 0 0 {name=l77b lab=n76}
-C {sg13g2_pr/rppd.sym} 700 1400 0 0 {name=R78 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1370 0 0 {name=l78a lab=n78}
-C {lab_pin.sym} 700 1430 0 0 {name=l78b lab=n77}
-C {sg13g2_pr/rppd.sym} 800 1400 0 0 {name=R79 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1370 0 0 {name=l79a lab=n79}
-C {lab_pin.sym} 800 1430 0 0 {name=l79b lab=n78}
-C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=R80 w=2e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1370 0 0 {name=l80a lab=vdd}
-C {lab_pin.sym} 900 1430 0 0 {name=l80b lab=n79}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l81 lab=vrefcm}
 C {lab_pin.sym} 1200 30 0 0 {name=l82 lab=vss}
@@ -260,7 +170,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2 model=cap_cmim w=63e-6 l=63e-6 
 C {lab_pin.sym} 1200 170 0 0 {name=l83 lab=vx}
 C {lab_pin.sym} 1200 230 0 0 {name=l84 lab=vss}
 T {vx decoupling: 6 pF, one 0.5 uA tail switched at 10 MHz moves vx by 0.8 mV either side of its mean} 1250 180 0 0 0.2 0.2 {}
-T {vrefcm ladder: 40 units of 0.5u x 11.4u (6 kohm), tap at 9 from vss, 5 uA at 1.2 V} 0 480 0 0 0.3 0.3 {}
+T {vrefcm ladder: 40 units of 0.5u x 11.4u (6 kohm), vrefcm at 9 and vocm_act at 15 from vss, 5 uA at 1.2 V} 0 480 0 0 0.3 0.3 {}
 T {kept apart from the main ladder so that the CMFB tail current into vx cannot lift vrefcm} 0 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RB1 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 670 0 0 {name=lb1a lab=m1}
@@ -305,11 +215,11 @@ C {sg13g2_pr/rppd.sym} 1300 700 0 0 {name=RB14 w=0.5e-6 l=11.4e-6 model=rppd bod
 C {lab_pin.sym} 1300 670 0 0 {name=lb14a lab=m14}
 C {lab_pin.sym} 1300 730 0 0 {name=lb14b lab=m13}
 C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=RB15 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 670 0 0 {name=lb15a lab=m15}
+C {lab_pin.sym} 1400 670 0 0 {name=lb15a lab=vocm_act}
 C {lab_pin.sym} 1400 730 0 0 {name=lb15b lab=m14}
 C {sg13g2_pr/rppd.sym} 1500 700 0 0 {name=RB16 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 670 0 0 {name=lb16a lab=m16}
-C {lab_pin.sym} 1500 730 0 0 {name=lb16b lab=m15}
+C {lab_pin.sym} 1500 730 0 0 {name=lb16b lab=vocm_act}
 C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=RB17 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 670 0 0 {name=lb17a lab=m17}
 C {lab_pin.sym} 1600 730 0 0 {name=lb17b lab=m16}

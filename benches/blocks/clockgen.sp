@@ -14,8 +14,8 @@ xl1e phi1e 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
 xl2 phi2 0 cap_cmim w=9.95e-6 l=9.95e-6 m=1
 xl2e phi2e 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
 xls sample 0 cap_cmim w=9.95e-6 l=9.95e-6 m=1
-xlinjp cinj 0 cap_cmim w=20.35e-6 l=20.35e-6 m=1
-xlinjn cinj 0 cap_cmim w=20.35e-6 l=20.35e-6 m=1
+xlinjp cinj 0 cap_cmim w=19.24e-6 l=19.24e-6 m=1
+xlinjn cinj 0 cap_cmim w=19.24e-6 l=19.24e-6 m=1
 
 * injection wiring to both integrator halves
 cwire cinj 0 50f
@@ -58,7 +58,8 @@ let early2 = (t2f - t2ef) * 1e9
 let rise_skew = max(abs(t1er - t1r), abs(t2er - t2r)) * 1e9
 let cinj_rise = (tcr - t1r) * 1e9
 let cinj_fall = (tcf - t2e90) * 1e9
-let sample_skew = max(abs(tsr - t2er), abs(tsf - t2ef)) * 1e9
+let sample_skew = abs(tsr - t2er) * 1e9
+let sample_lead = (t2ef - tsf) * 1e9
 
 * 10-90% edges of every output
 let edge = 0
@@ -85,6 +86,7 @@ echo "cinj_rise_ns = $&cinj_rise"
 echo "cinj_fall_ns = $&cinj_fall"
 echo "cinj_settle_ns = $&cinj_settle"
 echo "sample_skew_ns = $&sample_skew"
+echo "sample_lead_ns = $&sample_lead"
 echo "edge_ns = $&edge"
 echo "idd_ua = $&idd"
 .endc

@@ -2,7 +2,7 @@ S1 charge loss in one hold at full-scale plate voltage
 vdd vdd 0 {vdd}
 vreset reset 0 {vdd}
 vhold hold 0 0
-vocm ocm 0 {0.25*vdd}
+vocm ocm 0 {0.32*vdd}
 
 * reset network closed, so each summing node sits at the reset level while CI floats
 x1 sum1p sum1n hold1p hold1n ocm ocm reset hold 0 switches1
@@ -12,8 +12,9 @@ x2 sum2p sum2n hold2p hold2n ocm ocm reset hold 0 switches2
 xci2p hold2p ocm cap_cmim w=38.73u l=38.73u m=1
 xci2n hold2n ocm cap_cmim w=38.73u l=38.73u m=1
 
-* low end of each floating plate at full scale
-.ic v(hold1p)=-0.02 v(hold2p)=-0.08 v(hold1n)={0.5*vdd} v(hold2n)={0.5*vdd}
+* low end of each floating plate at full scale, (2 VOCM_R - VOCM_A) VDD - 0.2 V, less the
+* charge-sharing shift of VG2 (25 mV at 1.08 V)
+.ic v(hold1p)={0.265*vdd-0.2} v(hold2p)={0.265*vdd-0.225} v(hold1n)={0.5*vdd} v(hold2n)={0.5*vdd}
 
 .option method=gear reltol=1e-4
 .save v(hold1p) v(hold2p)
