@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 
-.PHONY: all deps netlist main test pytest guards check-clockgen signoff clean
+.PHONY: all deps netlist layout main test pytest signoff clean FORCE
 
 all: main
 
@@ -18,23 +18,26 @@ build/netlist/%.spice: cells/%.sch
 	@grep -qi '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
+include layout/layout.mk
+
+layout: $(LAYOUT_GDS)
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 main: deps netlist
-	$(PYTHON) -m hokfilt.run response thd --corner tt
-	$(PYTHON) -m hokfilt.plot
+	$(MAKE) -j2 build/main/response.log build/main/thd.log
+	$(PYTHON) -m hokfilt.plot --runs build/main
 
-test: deps netlist pytest guards signoff
+# the main job's runs at the typical corner, each in its own folder
+build/main/%.log: FORCE
+	@mkdir -p $(@D)
+	signoff sim signoff/hokfilt.toml $* --corner tt --out build/main/$* > $@ 2>&1; status=$$?; cat $@; exit $$status
+
+test: deps netlist pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
-
-guards: netlist
-	$(PYTHON) -m hokfilt.guards
-
-check-clockgen: netlist
-	$(PYTHON) -m hokfilt.guards clockgen
 
 signoff: netlist
 	signoff run signoff/hokfilt.toml

@@ -11,23 +11,19 @@ vcinj_a cinj_a 0 {vdd}
 vin1_a in1_a 0 0
 vadc_a adc_a 0 0
 
-xota1_a sa1p sa1n oa1p oa1n cmc1_a ib1_a vdd 0 ota1
+xint1_a in1_a in1_a fa2n fa2p fa1p fa1n oa1p oa1n sa1p sa1n phi1_a phi1_a phi2_a phi2_a cinj_a ib1_a icm1_a
++ vrefcm_a vx_a vdd 0 integrator1
 vinja1p fa1p oa1p dc 0 ac 0
 vinja1n fa1n oa1n dc 0 ac 0
 iinja1p 0 oa1p dc 0 ac 0
 iinja1n 0 oa1n dc 0 ac 0
-xcmfb1_a fa1p fa1n cmc1_a vrefcm_a vx_a phi2_a phi1_a icm1_a vdd 0 cmfb1
-xswitch1_a sa1p sa1n ha1p ha1n fa1p fa1n phi2_a phi1_a 0 switches1
-xcap1_a in1_a in1_a fa2n fa2p sa1p sa1n ha1p ha1n fa1p fa1n cinj_a 0 caps1
 
-xota2_a sa2p sa2n oa2p oa2n cmc2_a ib2_a vdd 0 ota2
+xint2_a fa1p fa1n fa2p fa2n oa2p oa2n sa2p sa2n phi1_a phi1_a phi2_a phi2_a ib2_a icm2_a vrefcm_a vx_a vdd 0
++ integrator2
 vinja2p fa2p oa2p dc 0 ac 0
 vinja2n fa2n oa2n dc 0 ac 0
 iinja2p 0 oa2p dc 0 ac 0
 iinja2n 0 oa2n dc 0 ac 0
-xcmfb2_a fa2p fa2n cmc2_a vrefcm_a vx_a phi1_a phi2_a icm2_a vdd 0 cmfb2
-xswitch2_a sa2p sa2n ha2p ha2n fa2p fa2n phi1_a phi2_a 0 switches2
-xcap2_a fa1p fa1n sa2p sa2n ha2p ha2n fa2p fa2n 0 caps2
 xadcp_a fa2p adc_a cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xadcn_a fa2n adc_a cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
@@ -40,74 +36,34 @@ vcinj_b cinj_b 0 0
 vin1_b in1_b 0 {0.5*vdd}
 vadc_b adc_b 0 {0.25*vdd}
 
-xota1_b sb1p sb1n ob1p ob1n cmc1_b ib1_b vdd 0 ota1
+xint1_b in1_b in1_b fb2n fb2p fb1p fb1n ob1p ob1n sb1p sb1n phi1_b phi1_b phi2_b phi2_b cinj_b ib1_b icm1_b
++ vrefcm_b vx_b vdd 0 integrator1
 vinjb1p fb1p ob1p dc 0 ac 0
 vinjb1n fb1n ob1n dc 0 ac 0
 iinjb1p 0 ob1p dc 0 ac 0
 iinjb1n 0 ob1n dc 0 ac 0
-xcmfb1_b fb1p fb1n cmc1_b vrefcm_b vx_b phi2_b phi1_b icm1_b vdd 0 cmfb1
-xswitch1_b sb1p sb1n hb1p hb1n fb1p fb1n phi2_b phi1_b 0 switches1
-xcap1_b in1_b in1_b fb2n fb2p sb1p sb1n hb1p hb1n fb1p fb1n cinj_b 0 caps1
 
-xota2_b sb2p sb2n ob2p ob2n cmc2_b ib2_b vdd 0 ota2
+xint2_b fb1p fb1n fb2p fb2n ob2p ob2n sb2p sb2n phi1_b phi1_b phi2_b phi2_b ib2_b icm2_b vrefcm_b vx_b vdd 0
++ integrator2
 vinjb2p fb2p ob2p dc 0 ac 0
 vinjb2n fb2n ob2n dc 0 ac 0
 iinjb2p 0 ob2p dc 0 ac 0
 iinjb2n 0 ob2n dc 0 ac 0
-xcmfb2_b fb2p fb2n cmc2_b vrefcm_b vx_b phi1_b phi2_b icm2_b vdd 0 cmfb2
-xswitch2_b sb2p sb2n hb2p hb2n fb2p fb2n phi1_b phi2_b 0 switches2
-xcap2_b fb1p fb1n sb2p sb2n hb2p hb2n fb2p fb2n 0 caps2
 xadcp_b fb2p adc_b cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xadcn_b fb2n adc_b cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
-* wire loads as in the integrator netlists
-cwa1p fa1p 0 40f
-cwa1n fa1n 0 40f
-cwa2p fa2p 0 30f
-cwa2n fa2n 0 30f
-cwb1p fb1p 0 40f
-cwb1n fb1n 0 40f
-cwb2p fb2p 0 30f
-cwb2n fb2n 0 30f
-cwsa1p sa1p 0 4f
-cwsa1n sa1n 0 4f
-cwsa2p sa2p 0 4f
-cwsa2n sa2n 0 4f
-cwsb1p sb1p 0 4f
-cwsb1n sb1n 0 4f
-cwsb2p sb2p 0 4f
-cwsb2n sb2n 0 4f
-cwha1p ha1p 0 3f
-cwha1n ha1n 0 3f
-cwha2p ha2p 0 3f
-cwha2n ha2n 0 3f
-cwhb1p hb1p 0 3f
-cwhb1n hb1n 0 3f
-cwhb2p hb2p 0 3f
-cwhb2n hb2n 0 3f
+* the summing nodes of an amplifying integrator see only capacitors, gates and off switches, so
+* each is tied to the reset level through 10 H, a DC short that the loop cannot see above
+* 100 kHz. A 10 Mohm tie lost against the off-switch leakage and left the pair 76 mV high at tt
+vsum sum_dc 0 {0.32*vdd}
+lsa1p sa1p sum_dc 10
+lsa1n sa1n sum_dc 10
+lsb2p sb2p sum_dc 10
+lsb2n sb2n sum_dc 10
 
-* the summing and hold nodes have no dc path while their integrator amplifies or holds, so
-* 10 Mohm to the reset level gives the operating point one. It is a bench aid, not a circuit
-* part, and is kept low enough to outweigh the input pair gate leakage (its pole sits near 5 kHz)
-vsum sum_dc 0 {0.25*vdd}
-rdsa1p sa1p sum_dc 10meg
-rdsa1n sa1n sum_dc 10meg
-rdsa2p sa2p sum_dc 10meg
-rdsa2n sa2n sum_dc 10meg
-rdsb1p sb1p sum_dc 10meg
-rdsb1n sb1n sum_dc 10meg
-rdsb2p sb2p sum_dc 10meg
-rdsb2n sb2n sum_dc 10meg
-rdha1p ha1p sum_dc 10meg
-rdha1n ha1n sum_dc 10meg
-rdha2p ha2p sum_dc 10meg
-rdha2n ha2n sum_dc 10meg
-rdhb1p hb1p sum_dc 10meg
-rdhb1n hb1n sum_dc 10meg
-rdhb2p hb2p sum_dc 10meg
-rdhb2n hb2n sum_dc 10meg
-
-.option method=gear reltol=1e-4
+* the floating CI plate of each resetting integrator has no DC path, so every node gets
+* 1e12 ohm to ground; without it the operating point fell back to a transient one
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
@@ -118,10 +74,12 @@ save fa1p fa1n oa1p oa1n fa2p fa2n oa2p oa2n fb1p fb1n ob1p ob1n fb2p fb2n ob2p 
 + sa1p sa1n sa2p sa2n sb1p sb1n sb2p sb2n
 
 op
-echo "op: int1 amplify out $&v(oa1p) $&v(oa1n) sum $&v(sa1p) $&v(sa1n)"
-echo "op: int2 reset out $&v(oa2p) $&v(oa2n) sum $&v(sa2p) $&v(sa2n)"
-echo "op: int1 reset out $&v(ob1p) $&v(ob1n) sum $&v(sb1p) $&v(sb1n)"
-echo "op: int2 amplify out $&v(ob2p) $&v(ob2n) sum $&v(sb2p) $&v(sb2n)"
+echo "int1_amplify_sum_v = $&v(sa1p)"
+echo "int1_amplify_out_v = $&v(oa1p)"
+echo "int2_reset_out_v = $&v(oa2p)"
+echo "int1_reset_out_v = $&v(ob1p)"
+echo "int2_amplify_sum_v = $&v(sb2p)"
+echo "int2_amplify_out_v = $&v(ob2p)"
 
 * differential injection is antiphase on the two outputs, common mode in phase
 foreach index 1 2 3 4

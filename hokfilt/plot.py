@@ -46,13 +46,13 @@ def spectrum(folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hokfilt.plot", description=__doc__)
-    parser.add_argument("--runs", default=str(ROOT / "build" / "runs"), help="folder of the main job's runs")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "main"), help="folder of the main job's signoff sim runs")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
     runs, out, vdd, rate = Path(args.runs), Path(args.out), 1.2, post.CLOCK_HZ
     try:
-        response = impulse(runs / "response.tt", vdd)
-        tone = spectrum(runs / "thd.tt", vdd)
+        response = impulse(runs / "response" / "spec" / "response" / "tt", vdd)
+        tone = spectrum(runs / "thd" / "spec" / "thd" / "tt", vdd)
     except measure.MeasurementError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

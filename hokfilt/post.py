@@ -94,22 +94,39 @@ def startup(folder, vdd):
     return {"cm_settle_us": cm_settle * 1e6, "bias_settle_us": bias_settle * 1e6}
 
 
-def settling(folder, vdd):
-    """Step of each integrator's output at its sampling instant, after a full-scale input step."""
-    table = measure.read_table(folder / "settling.txt", ["time", "v(sample)", "v(outp)", "v(outn)", "v(xdut.phi1e)", "v(xdut.v1p)", "v(xdut.v1n)"])
+def integrator_samples(path, vdd):
+    """Each integrator's differential output at its sampling instants, and the index of the input step."""
+    table = measure.read_table(path, ["time", "v(sample)", "v(outp)", "v(outn)", "v(xdut.phi1e)", "v(xdut.v1p)", "v(xdut.v1n)"])
     first = measure.crossings(table["time"], table["v(xdut.phi1e)"], vdd / 2, "fall")
     second = strobes(table, vdd)
-    if first.size < 4:
-        raise measure.MeasurementError("too few falls of phi1e")
-    steps = np.diff(differential(table, first, "v(xdut.v1p)", "v(xdut.v1n)"))
-    index = int(np.argmax(np.abs(steps)))
-    taken = first[index + 1]
-    after = np.nonzero(second > taken)[0]
-    if after.size == 0 or after[0] == 0:
-        raise measure.MeasurementError("no output sample around the step of integrator 1")
-    pair = second[after[0] - 1:after[0] + 1]
-    output = differential(table, pair, "v(outp)", "v(outn)")
-    return {"int1_step_mv": 1e3 * steps[index], "int2_step_mv": 1e3 * (output[1] - output[0])}
+    if first.size < 4 or second.size < 4:
+        raise measure.MeasurementError("too few sampling instants")
+    first_outputs = differential(table, first, "v(xdut.v1p)", "v(xdut.v1n)")
+    step = int(np.argmax(np.abs(np.diff(first_outputs)))) + 1
+    second_outputs = differential(table, second[second > first[step]], "v(outp)", "v(outn)")
+    if second_outputs.size < 2:
+        raise measure.MeasurementError("too few output samples after the step of integrator 1")
+    return first_outputs[step:], second_outputs
+
+
+def settling_errors(samples, reference):
+    """Error of each integrator at 10 MHz against the settled reference, at the reference's largest
+    sample after the step, as a share of that sample. Both OTAs start every active phase from the
+    reset level, so they settle the whole sample and not its change from the last cycle."""
+    errors = {}
+    for k, (fast, settled) in enumerate(zip(samples, reference), start=1):
+        count = min(fast.size, settled.size)
+        if count == 0:
+            raise measure.MeasurementError(f"no samples of integrator {k} after the step")
+        largest = int(np.argmax(np.abs(settled[:count])))
+        errors[f"int{k}_error_pct"] = 100 * (fast[largest] - settled[largest]) / settled[largest]
+    return errors
+
+
+def settling(folder, vdd):
+    samples = integrator_samples(folder / "settling.txt", vdd)
+    reference = integrator_samples(folder / "settling_reference.txt", vdd)
+    return settling_errors(samples, reference)
 
 
 def forced_start(folder, vdd):

@@ -5,8 +5,9 @@
 .include ../build/netlist/switches2.spice
 .include ../build/netlist/caps2.spice
 
-.subckt integrator2 inp inn outp outn phi1 phi1e phi2 phi2e ibias icm vrefcm vx vdd vss
-xota sum_p sum_n outp outn cmc ibias vdd vss ota2
+.subckt integrator2 inp inn outp outn ota_outp ota_outn sum_p sum_n phi1 phi1e phi2 phi2e ibias icm vrefcm vx vdd
++ vss
+xota sum_p sum_n ota_outp ota_outn cmc ibias vdd vss ota2
 xcmfb outp outn cmc vrefcm vx phi1 phi2 icm vdd vss cmfb2
 xswitch sum_p sum_n hold_p hold_n outp outn phi1e phi2e vss switches2
 xcap inp inn sum_p sum_n hold_p hold_n outp outn vss caps2

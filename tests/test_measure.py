@@ -205,3 +205,22 @@ def test_ideal_biquad_of_the_capacitor_plan():
     assert abs(plot.ideal_response(1.0, RATE)) == pytest.approx(1.0, rel=1e-9)
     assert 20 * np.log10(abs(plot.ideal_response(156.25e3, RATE))) == pytest.approx(-0.04, abs=0.01)
     assert 20 * np.log10(abs(plot.ideal_response(2.5e6, RATE))) == pytest.approx(-26.3, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_error_is_taken_at_the_largest_settled_sample(order):
+    settled = np.array([-50.0, -200.0, -120.0])[::order]
+    fast = settled + np.array([1.0, 2.0, -3.0])[::order]
+    errors = post.settling_errors((fast, -settled), (settled, settled))
+    assert errors["int1_error_pct"] == pytest.approx(-1.0)
+    assert errors["int2_error_pct"] == pytest.approx(-200.0)
+
+
+def test_settling_error_of_no_samples_fails():
+    with pytest.raises(measure.MeasurementError, match="integrator 2"):
+        post.settling_errors((np.ones(3), np.array([])), (np.ones(3), np.ones(3)))
+
+
+def test_settling_needs_its_reference_run(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="settling"):
+        post.settling(tmp_path, 1.2)

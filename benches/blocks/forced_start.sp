@@ -17,7 +17,7 @@ xadcn outn sample clear ref 0 adc_load
 * every OTA output and summing node starts at vdd and every other node at zero, because no
 * operating point can be solved with the outputs held there
 .ic v(outp)={vdd} v(outn)={vdd} v(xdut.v1p)={vdd} v(xdut.v1n)={vdd}
-.ic v(xdut.xint1.sum_p)={vdd} v(xdut.xint1.sum_n)={vdd} v(xdut.xint2.sum_p)={vdd} v(xdut.xint2.sum_n)={vdd}
+.ic v(xdut.sum1p)={vdd} v(xdut.sum1n)={vdd} v(xdut.sum2p)={vdd} v(xdut.sum2n)={vdd}
 
 .option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)

@@ -1,4 +1,4 @@
-hokfilt step settling at the sampling instants
+hokfilt step settling at the sampling instants, against a clock four times slower
 .include ../adc_load.spice
 .include ../solved_start.spice
 
@@ -20,13 +20,18 @@ xadcn outn sample clear ref 0 adc_load
 
 .option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
-.tran 5n {9*period}
 .control
 set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-run
+tran 5n 0.9u
 wrdata settling.txt v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
+
+* the same step with 200 ns phases is the settled reference
+alterparam period=400n
+reset
+tran 20n 3.6u
+wrdata settling_reference.txt v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
 .endc
 .end
