@@ -256,75 +256,163 @@ C {sg13g2_pr/cap_cmim.sym} 1800 1000 0 0 {name=CI1N22 model=cap_cmim w=12.9e-6 l
 C {lab_pin.sym} 1800 970 0 0 {name=l119 lab=hold_n}
 C {lab_pin.sym} 1800 1030 0 0 {name=l120 lab=outp}
 T {ci1: unit 22} 1740 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CJP1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CJP1 model=cap_cmim w=13.53e-6 l=13.53e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l121 lab=sum_p}
 C {lab_pin.sym} 0 1230 0 0 {name=l122 lab=cinj}
-T {cinj1: 2.5 units cancel the phi1 cm step} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CJP2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {cinj1: 2.2 units cancel the phi1 cm step, two 1.1-unit squares fill the array centre} -60 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CJP2 model=cap_cmim w=13.53e-6 l=13.53e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l123 lab=sum_p}
 C {lab_pin.sym} 200 1230 0 0 {name=l124 lab=cinj}
-T {cinj1: unit 2} 140 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CJP3 model=cap_cmim w=9.12e-6 l=9.12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l125 lab=sum_p}
+T {cinj1: square 2} 140 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CJN1 model=cap_cmim w=13.53e-6 l=13.53e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1170 0 0 {name=l125 lab=sum_n}
 C {lab_pin.sym} 400 1230 0 0 {name=l126 lab=cinj}
-T {cinj1: half unit} 340 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CJN1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {cinj1: 2.2 units, two 1.1-unit squares} 340 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CJN2 model=cap_cmim w=13.53e-6 l=13.53e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l127 lab=sum_n}
 C {lab_pin.sym} 600 1230 0 0 {name=l128 lab=cinj}
-T {cinj1: 2.5 units} 540 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CJN2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l129 lab=sum_n}
-C {lab_pin.sym} 800 1230 0 0 {name=l130 lab=cinj}
-T {cinj1: unit 2} 740 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1200 0 0 {name=CJN3 model=cap_cmim w=9.12e-6 l=9.12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 0 {name=l131 lab=sum_n}
-C {lab_pin.sym} 1000 1230 0 0 {name=l132 lab=cinj}
-T {cinj1: half unit} 940 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CD1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {cinj1: square 2} 540 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CD1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 800 1230 0 0 {name=l130 lab=vss}
+T {dummy: ring of 36 around the array, both plates on vss} 740 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1200 0 0 {name=CD2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 1000 1230 0 0 {name=l132 lab=vss}
+T {dummy: unit 2} 940 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CD3 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 1200 1230 0 0 {name=l134 lab=vss}
-T {dummy: array edge, both plates on vss} 1140 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CD2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 3} 1140 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CD4 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1170 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1400 1230 0 0 {name=l136 lab=vss}
-T {dummy: unit 2} 1340 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CD3 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 4} 1340 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CD5 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 1600 1230 0 0 {name=l138 lab=vss}
-T {dummy: unit 3} 1540 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=CD4 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 5} 1540 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=CD6 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1170 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1800 1230 0 0 {name=l140 lab=vss}
-T {dummy: unit 4} 1740 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CD5 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 6} 1740 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CD7 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} 0 1430 0 0 {name=l142 lab=vss}
-T {dummy: unit 5} -60 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CD6 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 7} -60 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CD8 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 200 1430 0 0 {name=l144 lab=vss}
-T {dummy: unit 6} 140 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=CD7 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 8} 140 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=CD9 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1370 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 400 1430 0 0 {name=l146 lab=vss}
-T {dummy: unit 7} 340 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CD8 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 9} 340 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CD10 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1370 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 600 1430 0 0 {name=l148 lab=vss}
-T {dummy: unit 8} 540 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CD9 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 10} 540 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CD11 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 800 1430 0 0 {name=l150 lab=vss}
-T {dummy: unit 9} 740 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CD10 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 11} 740 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CD12 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1370 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1000 1430 0 0 {name=l152 lab=vss}
-T {dummy: unit 10} 940 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=CD11 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 12} 940 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=CD13 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1370 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 1200 1430 0 0 {name=l154 lab=vss}
-T {dummy: unit 11} 1140 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CD12 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {dummy: unit 13} 1140 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CD14 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1370 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 1400 1430 0 0 {name=l156 lab=vss}
-T {dummy: unit 12} 1340 1450 0 0 0.2 0.2 {}
+T {dummy: unit 14} 1340 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=CD15 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1370 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 1600 1430 0 0 {name=l158 lab=vss}
+T {dummy: unit 15} 1540 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=CD16 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1370 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 1800 1430 0 0 {name=l160 lab=vss}
+T {dummy: unit 16} 1740 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CD17 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 0 1630 0 0 {name=l162 lab=vss}
+T {dummy: unit 17} -60 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=CD18 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1570 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 200 1630 0 0 {name=l164 lab=vss}
+T {dummy: unit 18} 140 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CD19 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1570 0 0 {name=l165 lab=vss}
+C {lab_pin.sym} 400 1630 0 0 {name=l166 lab=vss}
+T {dummy: unit 19} 340 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CD20 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1570 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 600 1630 0 0 {name=l168 lab=vss}
+T {dummy: unit 20} 540 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CD21 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 0 {name=l169 lab=vss}
+C {lab_pin.sym} 800 1630 0 0 {name=l170 lab=vss}
+T {dummy: unit 21} 740 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CD22 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1570 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 1000 1630 0 0 {name=l172 lab=vss}
+T {dummy: unit 22} 940 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CD23 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 1200 1630 0 0 {name=l174 lab=vss}
+T {dummy: unit 23} 1140 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=CD24 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1570 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 1400 1630 0 0 {name=l176 lab=vss}
+T {dummy: unit 24} 1340 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CD25 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1570 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 1600 1630 0 0 {name=l178 lab=vss}
+T {dummy: unit 25} 1540 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1600 0 0 {name=CD26 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1570 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 1800 1630 0 0 {name=l180 lab=vss}
+T {dummy: unit 26} 1740 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CD27 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 0 1830 0 0 {name=l182 lab=vss}
+T {dummy: unit 27} -60 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1800 0 0 {name=CD28 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1770 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 200 1830 0 0 {name=l184 lab=vss}
+T {dummy: unit 28} 140 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CD29 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 400 1830 0 0 {name=l186 lab=vss}
+T {dummy: unit 29} 340 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=CD30 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1770 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 600 1830 0 0 {name=l188 lab=vss}
+T {dummy: unit 30} 540 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CD31 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 0 {name=l189 lab=vss}
+C {lab_pin.sym} 800 1830 0 0 {name=l190 lab=vss}
+T {dummy: unit 31} 740 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CD32 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1770 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 1000 1830 0 0 {name=l192 lab=vss}
+T {dummy: unit 32} 940 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CD33 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 1200 1830 0 0 {name=l194 lab=vss}
+T {dummy: unit 33} 1140 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=CD34 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1770 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 1400 1830 0 0 {name=l196 lab=vss}
+T {dummy: unit 34} 1340 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CD35 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1770 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 1600 1830 0 0 {name=l198 lab=vss}
+T {dummy: unit 35} 1540 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1800 0 0 {name=CD36 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1770 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 1800 1830 0 0 {name=l200 lab=vss}
+T {dummy: unit 36} 1740 1850 0 0 0.2 0.2 {}
