@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 
-.PHONY: all deps netlist layout main test pytest signoff clean FORCE
+.PHONY: all deps netlist layout main test pytest signoff crossed clean FORCE
 
 all: main
 
@@ -39,10 +39,21 @@ test: deps netlist pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/integrator1.toml
 	signoff run signoff/hokfilt.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending
+
+# crossed corners, run once outside CI: the clock generator and the tone at each corner's own
+# temperature, three at a time; failures are kept in the results file too
+crossed: netlist
+	@mkdir -p build/crossed results
+	awk -F' = ' '/^name/ {name = $$2} /^temp/ {print name, $$2}' signoff/crossed.toml | tr -d '"' | \
+	xargs -P 3 -n 2 sh -c 'signoff sim -j 1 signoff/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
+	  --out build/crossed/$$0 > build/crossed/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/crossed/$$0.log'
+	{ echo "row,where,value,unit,netlist"; for file in build/crossed/*/spec/values.csv; do tail -n +2 $$file; done; } > results/crossed.csv
+	cat build/crossed/*.log | grep -E '^row|exited' > results/crossed.log
 
 clean:
 	rm -rf build

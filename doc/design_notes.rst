@@ -192,3 +192,67 @@ same step taken from a 2.5 MHz clock. Integrator 2 is 7.2% short at ss, 1.08 V, 
 16.5 mV step), against 0.15% at tt and 0.51% at fast. At that corner the bias lines carry 0.63 of
 their nominal current, and OTA2 drives CI2, CQ2, C12 and the 1 pF ADC load. The f3db (489.4 kHz)
 and DC gain (0.03 dB) rows still meet at slow. No fix has been tried yet.
+
+Floating CI plate below ground at 1.08 V
+----------------------------------------
+
+With the reset level at 0.25 VDD the floating CI2 plate reached -0.09 V at full scale (CI1
+-0.07 V), the 1/0.13 um S1 leaked 10 to 36 nA at ff, 125 C, and the hold bench lost 0.32% of the
+CI2 charge in one hold. The reset level is now 0.32 VDD, which puts the plate's low end near
++0.06 V at 1.08 V. The main cmref ladder has 50 units of 2/11.2 um with vx at 4 units (0.08 VDD)
+and vocm_rst at 16, and vocm_act moved to tap 15 of the vrefcm ladder. With the CMFB's 0.6 sense
+weight and vrefcm at 0.225 VDD, the reset common mode is 0.3217 VDD. The stability bench's
+operating point gives 0.389 V in reset and 0.463 V active at tt. The hold bench (schematic, fast
+corner, signoff sim of 05:05 UTC) now loses 0.004% of the CI1 charge and 0.019% of the CI2 charge
+at 1.08 V, and 0.001% and 0.004% at 1.32 V, against 0.03%.
+
+Switches for the raised reset level
+-----------------------------------
+
+At 0.346 V on its source a 1/0.13 um NMOS has 5.0 kohm at ss, -40 C, 1.8 times its resistance at
+the old level. The Rf switches went from 16 to 32 um (about 160 ohm at slow, 14% of the branch),
+the Rin switch from 4 to 12 um, and S1 from 1 to 2 um in both integrators, which keeps S1 near the
+resistance it had and its hold leakage near 2 nA at ff, 125 C. The stability bench (schematic) gives
+margins of 63.4 to 92.3 degrees differential and 56.7 to 73.8 degrees common mode over the three
+corners.
+
+ADC strobe on the edge that opens integrator 1's reset network
+--------------------------------------------------------------
+
+sample was an inverter pair on the phase-2 node, so it fell only 20 to 40 ps before phi2e. When
+phi2e falls, OTA1 has no feedback until phi1e rises, and its output common mode kick reached the
+filter output through C21 while the ADC was still sampling. At ss, 1.08 V, 125 C the output common
+mode at the sampling instant was 0.356 V against 0.405 V and THD was -54.5 dBc. The strobe
+predriver is now a NAND of the phase-2 node and an enable taken from the non-overlap NOR, three
+gap stages ahead of phase 2, through one slow inverter (L 0.5 um). The clockgen bench (schematic)
+gives a lead of 1.04 ns at tt and 0.76 to 1.65 ns over the three corners and the twelve crossed
+corners. The rising edge is unchanged.
+
+Cinj1 at 2.2 units
+------------------
+
+caps1 still carried 2.5 units of Cinj1 (two units and a 9.12 um square), which lifts VG1 by about
+25 mV. Cinj1 is now two 13.53 um squares a side, 1.1 units each, because two equal squares fill the
+centre of the common-centroid array where a 0.2-unit square would have no symmetric place.
+
+Operating point of the stability bench on the real cells
+--------------------------------------------------------
+
+Once the stability bench used the integrator cells, the floating CI plate of each resetting
+integrator could no longer be reached from the bench, and every operating point fell back to a
+transient one (gmin and source stepping failed). A 10 Mohm tie on the amplifying summing nodes also
+lost against the leakage of the off reset switches, which left the input pair 76 mV high at tt.
+The bench now sets rshunt to 1e12 ohm, and ties each amplifying summing node to the reset level
+through 10 H, a DC short that the loop cannot see above 100 kHz. The margins then agree with the
+leaf-cell bench within 0.1 degree at tt.
+
+Settling figure normalised to the wrong quantity
+------------------------------------------------
+
+The settling check compared each integrator's change from one sample to the next at 10 MHz with
+the same change at 2.5 MHz. Both OTAs start every active phase from the reset level and settle the
+whole sample, so the error belongs against the sample. Against its one-cycle change, integrator 2's
+error of 0.39 mV on a 227 mV sample read as -2.3% at slow (schematic, settling bench of 05:05 UTC),
+and as -7.2% in the first design. The figure is now the error at the settled run's largest sample
+after the step, as a share of that sample. The same run gives -0.21% for integrator 1 and +0.04%
+for integrator 2.

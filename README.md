@@ -3,14 +3,14 @@
 hokfilt is a fully differential switched-capacitor low-pass biquad on IHP SG13G2. It filters a
 load-current sense signal ahead of a 10-bit ADC with a 500 kHz Butterworth corner at a 10 MHz clock,
 from 1.08 V to 1.32 V and -40 C to 125 C. Two integrators in a loop use op-amp reset switching
-(ORST): each OTA output is reset to 0.25 VDD in its off phase, so every switch sits at ground or at
+(ORST): each OTA output is reset to 0.32 VDD in its off phase, so every switch sits at ground or at
 the reset level and none has to conduct at mid-rail. Every block is a transistor-level circuit of
 the kit's sg13_lv MOS devices, cap_cmim capacitors and rppd resistors.
 
 ```
             vdd                 clk --> clockgen --> phi1 phi1e phi2 phi2e cinj      sample --> ADC
              |
-   bias --- cmref (0.375, 0.25, 0.225, 0.1875 VDD)
+   bias --- cmref (0.375, 0.32, 0.225, 0.08 VDD)
              |
 inp/inn --> input_reset --> C11 -->+-------------+ v1  C21 +-------------+ outp/outn
   (1 kohm   (rppd sections,        | integrator1 |-------->| integrator2 |---+--> 1 pF ADC
@@ -76,8 +76,8 @@ project's sign-off command. On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, netlists the schematics and runs the main job: the response and tone benches at the typical corner, printing their figures |
-| `make test` | the tests: measurement tests (pytest), the guard benches, `signoff run signoff/hokfilt.toml`, and the list of open items |
+| `make` | installs the Python packages, netlists the schematics and runs the main job: the response and tone benches at the typical corner through `signoff sim`, printing their figures, and plots them |
+| `make test` | the tests: measurement tests (pytest), the layout, `signoff run` on `signoff/integrator1.toml` and `signoff/hokfilt.toml`, and the list of open items |
 
 `.ci/run` checks the tools, installs what is missing and calls `make test`.
 
@@ -87,9 +87,10 @@ project's sign-off command. On a fresh machine two commands do everything:
 |---|---|
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | integrator1, integrator2 and the top level hokfilt, written above the leaves |
-| `benches/` | ngspice decks of the specification rows; `benches/blocks/` holds the block and guard benches |
-| `hokfilt/` | measurements (`measure.py`), the bench scripts (`post.py`), a runner for own corner runs (`run.py`) and the guard checks (`guards.py`) |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `layout/` | the Magic script that draws integrator 1 |
+| `benches/` | ngspice decks of the specification rows; `benches/blocks/` holds the block benches of the project's own rows |
+| `hokfilt/` | measurements (`measure.py`), the bench scripts (`post.py`) and the plots (`plot.py`) |
+| `signoff/` | the sign-off configurations, the locked limits, the crossed corners and the open items |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the design notes |
 
