@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 
-.PHONY: all deps netlist layout main test pytest signoff crossed clean FORCE
+.PHONY: all deps netlist layout main test pytest signoff crossed incm mismatch clean FORCE
 
 all: main
 
@@ -46,14 +46,32 @@ signoff: netlist layout
 	@grep -v '^\s*#' signoff/pending
 
 # crossed corners, run once outside CI: the clock generator and the tone at each corner's own
-# temperature, three at a time; failures are kept in the results file too
+# temperature, two at a time; failures are kept in the results file too
 crossed: netlist
 	@mkdir -p build/crossed results
 	awk -F' = ' '/^name/ {name = $$2} /^temp/ {print name, $$2}' signoff/crossed.toml | tr -d '"' | \
-	xargs -P 3 -n 2 sh -c 'signoff sim -j 1 signoff/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
+	xargs -P 2 -n 2 sh -c 'signoff sim -j 1 signoff/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
 	  --out build/crossed/$$0 > build/crossed/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/crossed/$$0.log'
 	{ echo "row,where,value,unit,netlist"; for file in build/crossed/*/spec/values.csv; do tail -n +2 $$file; done; } > results/crossed.csv
 	cat build/crossed/*.log | grep -E '^row|exited' > results/crossed.log
+
+# the tone at both ends of the input common-mode range, each end at the corner and temperature
+# where it hurts most: high at slow and cold (pair headroom), low at fast and hot (plate leakage)
+incm: netlist
+	@mkdir -p build/incm results
+	printf '%s\n' 'tt 27 0.1' 'tt 27 -0.1' 'slow -40 0.1' 'fast 125 -0.1' | \
+	xargs -P 2 -L 1 sh -c 'signoff sim -j 1 signoff/hokfilt.toml thd --corner $$0 --at temp=$$1 --at incm=$$2 \
+	  --out build/incm/$$0_$$2 > build/incm/$$0_$$2.log 2>&1 || echo "$$0 $$2: signoff sim exited $$?" >> build/incm/$$0_$$2.log'
+	{ echo "row,where,value,unit,netlist"; for file in build/incm/*/spec/values.csv; do tail -n +2 $$file; done; } > results/incm.csv
+	cat build/incm/*.log | grep -E '^row|exited' > results/incm.log
+
+# stability and start-up with mismatch at tt
+mismatch: netlist
+	@mkdir -p build/mismatch results
+	signoff sim -j 4 signoff/mismatch.toml stability startup --corner tt --out build/mismatch > build/mismatch.log 2>&1 || \
+	  echo "signoff sim exited $$?" >> build/mismatch.log
+	cp build/mismatch/spec/values.csv results/mismatch.csv
+	grep -E '^row|exited' build/mismatch.log > results/mismatch.log
 
 clean:
 	rm -rf build

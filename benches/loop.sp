@@ -1,38 +1,37 @@
 amplify loop of integrator 1 alone, with the loads it sees in phi1
+.include ../spice/integrator2.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/cmref.spice
 
 vdd vdd 0 {vdd}
 
-* bias lines and references as the bias block and cmref give them
-iota vdd ibias 10u
-icm vdd icm 10u
-vrefcm vrefcm 0 {0.225*vdd}
-vx vx 0 {0.08*vdd}
-
-* phi1 held: integrator 1 amplifies, the input shunts hold the C11 plates at vss, and integrator 2
-* resets, so it holds the C12 plates and the C21 top plates at the reset level
+* phi1 held: integrator 1 amplifies with its C11 plates shunted to vss, and integrator 2 resets,
+* so it drives the C12 plates and holds the C21 top plates through its reset network
+xbias ib1 icm1 ib2 icm2 vdd 0 bias
+xcmref vocm_act vocm_rst vrefcm vx vdd 0 cmref
 vphi1 phi1 0 {vdd}
 vphi2 phi2 0 0
 vcinj cinj 0 {vdd}
-vreset rst 0 {0.32*vdd}
+vadc adc 0 0
 
-xdut 0 0 rst rst outp outn ota_outp ota_outn sum_p sum_n phi1 phi1 phi2 phi2 cinj ibias icm vrefcm vx vdd 0
+xdut 0 0 out2n out2p outp outn ota_outp ota_outn sum_p sum_n phi1 phi1 phi2 phi2 cinj ib1 icm1 vrefcm vx vdd 0
 + integrator1
 vinjp outp ota_outp dc 0 ac 0
 vinjn outn ota_outn dc 0 ac 0
 iinjp 0 ota_outp dc 0 ac 0
 iinjn 0 ota_outn dc 0 ac 0
 
-* C21 of integrator 2, six units a side, and the wire to it
-xc21p outp rst cap_cmim w=31.6e-6 l=31.6e-6 m=1
-xc21n outn rst cap_cmim w=31.6e-6 l=31.6e-6 m=1
-cwp outp 0 25f
-cwn outn 0 25f
+xint2 outp outn out2p out2n out2p out2n sum2p sum2n phi1 phi1 phi2 phi2 ib2 icm2 vrefcm vx vdd 0 integrator2
+xadcp out2p adc cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xadcn out2n adc cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 * the summing nodes see only capacitors, gates and off switches, so each is tied to the reset
 * level through 10 H, a DC short that the loop cannot see above 100 kHz
-lsp sum_p rst 10
-lsn sum_n rst 10
+vsum sum_dc 0 {0.32*vdd}
+lsp sum_p sum_dc 10
+lsn sum_n sum_dc 10
 
+* the floating CI2 plates have no DC path, so every node gets 1e12 ohm to ground
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control

@@ -1,4 +1,5 @@
 hokfilt output offset
+.include ../spice/hokfilt.spice
 .include adc_load.spice
 .include solved_start.spice
 

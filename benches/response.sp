@@ -1,4 +1,5 @@
 hokfilt sampled impulse response
+.include ../spice/hokfilt.spice
 .include adc_load.spice
 .include solved_start.spice
 

@@ -1,4 +1,5 @@
 stability of both integrator loops, amplify and reset, differential and common mode
+.include ../spice/integrator2.spice
 
 vdd vdd 0 {vdd}
 

@@ -1,4 +1,5 @@
 hokfilt start-up with the clock running
+.include ../spice/hokfilt.spice
 .include adc_load.spice
 
 .param ramp_us=1

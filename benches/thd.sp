@@ -1,4 +1,5 @@
 hokfilt tone distortion, gain and supply current
+.include ../spice/hokfilt.spice
 .include adc_load.spice
 .include solved_start.spice
 
@@ -7,9 +8,10 @@ vclk clk 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 vclear clear 0 pulse(0 {vdd} 52n 200p 200p 45n 100n)
 vref ref 0 {0.25*vdd}
 
-* 0.8 Vpp differential at fs/64
-vsigp sigp 0 sin({0.5*vdd} 0.2 156.25k 0 0 0)
-vsign sign 0 sin({0.5*vdd} -0.2 156.25k 0 0 0)
+* 0.8 Vpp differential at fs/64, common mode 0.5 VDD plus incm
+.param incm=0
+vsigp sigp 0 sin({0.5*vdd+incm} 0.2 156.25k 0 0 0)
+vsign sign 0 sin({0.5*vdd+incm} -0.2 156.25k 0 0 0)
 rsp sigp inp 1k
 rsn sign inn 1k
 

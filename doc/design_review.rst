@@ -110,5 +110,58 @@ the model.
      - area of the drawn integrator 1
      - Not covered yet: integrator 1 is not drawn.
 
+   * - R11
+     - Floating CI plate below ground at 1.08 V
+     - With the reset level at 0.25 VDD the CI2 plate reached -0.09 V at full scale (CI1 -0.07 V),
+       where a 1/0.13 um S1 leaks 10 to 36 nA at ff, 125 C. The hold check lost 0.32% of the CI2
+       charge and THD at ff, 1.08 V, 125 C was -51.8 dBc.
+     - major
+     - Reset level 0.32 VDD, so the plate's low end is near +0.06 V at 1.08 V.
+     - hold_int1 and hold_int2 rows at the fast corner at 1.08 V and 1.32 V; thd row at every
+       corner; thd at ff, 1.08 V, 125 C among the crossed corners
+     - RESULT_R11
+   * - R12
+     - ADC strobe on the same edge as the opening of integrator 1's reset network
+     - sample fell 40 ps before phi2e. At ss, 1.08 V, 125 C the output common mode at the sampling
+       instant was 0.356 V against 0.405 V and THD -54.5 dBc.
+     - major
+     - sample falls a stated margin (0.5 to 2 ns) before phi2e at every corner.
+     - clock_sample_lead row at every corner; thd row at the slow corner's hot end
+     - RESULT_R12
+   * - R13
+     - Held amplify state of the stability bench has no operating point on the real cell
+     - With phi1 and phi1e held, the amplifying summing node connects only to capacitors, gates and
+       off switches, so its DC level is set by leakage and gmin.
+     - major
+     - Summing-node pins on both integrators, open in hokfilt. The stability bench ties each
+       amplifying summing node to the reset level with a DC short.
+     - stability rows, with the summing-node level printed
+     - RESULT_R13
+   * - R14
+     - Switch widening for the raised reset level understated
+     - At 0.346 V a 1/0.13 um NMOS has 4.96 kohm at ss, -40 C, 1.8 times its 2.73 kohm at 0.270 V,
+       and S1 of integrator 1 conducts at up to 7.2 kohm um.
+     - minor
+     - Reset network sized from 5.0 kohm um, S1 from 7.2 kohm um, hold loss rechecked.
+     - settle rows and pm rows at the slow corner; hold rows
+     - RESULT_R14
+   * - R15
+     - Capacitor table kept the old Cinj1
+     - Built as tabled, the extra 0.28 unit lifts VG1 by 25 mV, and with a high input common mode
+       one input of the pair reaches 0.435 V against its 0.446 V bound.
+     - minor
+     - Cinj1 is 2.2 units, drawn as two 1.1-unit squares a side.
+     - summing-node level printed by the stability bench; area of the drawn core; the tone at the
+       ends of the input common-mode range (make incm)
+     - RESULT_R15
+   * - R16
+     - Output sampling instant defined two ways
+     - Read at the fall of phi2e, the output would be taken after integrator 1's reset network
+       opens.
+     - minor
+     - Outputs are taken at the fall of sample in every bench and measurement.
+     - response and thd benches, which sample at the fall of sample; the measurement tests
+     - RESULT_R16
+
 Not reviewed: CMFB loop stability in detail, the clock generator's delays over corners, the
 beta multiplier's start-up circuit, 1/f noise, and MIM mismatch.

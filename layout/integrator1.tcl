@@ -6,20 +6,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
 file mkdir $out
 
-# lengths are integer nm
-proc um {nm} { format %.3f [expr {$nm / 1000.0}] }
+# lengths are integer nm, and the wiring helpers come from amplifier.tcl
+source [file join $root layout amplifier.tcl]
+namespace path ::amplifier
+
 proc area {x1 y1 x2 y2} { box values [um $x1] [um $y1] [um $x2] [um $y2] }
-proc rect {layer x1 y1 x2 y2} { area $x1 $y1 $x2 $y2; paint $layer }
-proc via {layer x y size} {
+proc cut {layer x y size} {
     set half [expr {$size / 2}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # caps1 array
@@ -126,7 +120,7 @@ foreach i [list 0 $last] {
     for {set r 0} {$r < $last} {incr r} {
         set middle [expr {($y($r) + $y([expr {$r + 1}])) / 2}]
         foreach dx {-4000 0 4000} {
-            via via5 [expr {$x($i) + $dx}] $middle 620
+            cut via5 [expr {$x($i) + $dx}] $middle 620
         }
     }
 }
@@ -145,11 +139,11 @@ for {set c 1} {$c < $last} {incr c} {
         set low {}
         for {set r 1} {$r < $last} {incr r} {
             if {[lindex $plates($kind($c,$r)) 0] ne $name} continue
-            via via6 $tx $y($r) 1900
+            cut via6 $tx $y($r) 1900
             if {$low eq {}} { set low $y($r) }
         }
         rect m7 [expr {$tx - 1000}] [expr {$low - 950}] [expr {$tx + 1000}] [expr {$bus_y($name) + 1000}]
-        via via6 $tx $bus_y($name) 1900
+        cut via6 $tx $bus_y($name) 1900
         set bus_end($name) [expr {$tx + 2000}]
         incr tx $step
     }
@@ -174,7 +168,7 @@ for {set c 1} {$c < $last} {incr c} {
         }
         if {$high eq {}} continue
         rect m4 [expr {$tx - 410}] [expr {$bus_y($name) - 410}] [expr {$tx + 410}] [expr {$high + 100}]
-        via via3 $tx $bus_y($name) 620
+        cut via3 $tx $bus_y($name) 620
     }
 }
 foreach name $bottoms {
@@ -191,31 +185,176 @@ foreach name [concat $tops vss] {
 
 gds write [file join $out caps1.gds]
 
-# integrator1: caps1 on the east, the OTA, CMFB and switches go west of it
-set active 80000
+# active cells
+foreach cell {switches1 cmfb1 ota1} {
+    draw_$cell
+}
+
+# integrator1: cmfb1 turned over on the west, then ota1, switches1 under the top buses, caps1
+set caps_x 176000
+set cmc_x 31000
+set vss_x 32500
+set top [expr {$bus_y(vss) + $tm1_bus / 2}]
+
+proc place {cell x y args} {
+    area $x $y $x $y
+    getcell $cell {*}$args child 0 0 parent [um $x] [um $y]
+    set ::origin($cell) [list $x $y [expr {"180" in $args ? -1 : 1}]]
+}
+
+# a point of a placed cell, in integrator1
+proc at {cell x y} {
+    lassign $::origin($cell) ox oy turn
+    list [expr {$ox + $turn * $x}] [expr {$oy + $turn * $y}]
+}
+
+# via4 and TopVia1 onto a topmetal1 pad
+proc topvia {x y} {
+    rect m6 [expr {$x - 820}] [expr {$y - 820}] [expr {$x + 820}] [expr {$y + 820}]
+    rect m5 [expr {$x - 600}] [expr {$y - 600}] [expr {$x + 600}] [expr {$y + 600}]
+    rect via5 [expr {$x - 310}] [expr {$y - 310}] [expr {$x + 310}] [expr {$y + 310}]
+    via via4 $x $y
+}
+
+# from metal3 at x y1 on metal4 to a topmetal1 bus at y2
+proc rise {x y1 y2} {
+    via via3 $x $y1
+    vwire m4 $x $y1 $y2 400
+    topvia $x $y2
+}
+
+proc bus {name west} {
+    hwire m6 $west [expr {$::caps_x + 1000}] $::bus_y($name) 1640
+}
 
 load integrator1
-area $active 0 $active 0
-getcell caps1
+place caps1 $caps_x 0
+place cmfb1 29800 175350 180
+place ota1 94110 92000
+place switches1 164590 142280
 
-# pins on stubs of the caps1 buses, labelled clear of the labels inside caps1
-proc stub {name layer x y half} {
-    rect $layer [expr {$x - 5000}] [expr {$y - $half}] [expr {$x + 5000}] [expr {$y + $half}]
-    pin $name $layer [expr {$x - 5000}] [expr {$y - $half}] [expr {$x - 3000}] [expr {$y + $half}]
-}
-foreach name {inp inn fbp fbn cinj outp outn} {
-    stub $name m3 $active $bus_y($name) [expr {$m3_bus / 2}]
-}
-foreach name {sum_p sum_n vss} {
-    stub $name m6 $active $bus_y($name) [expr {$tm1_bus / 2}]
-}
-
-# pins of the blocks still to be drawn, along the west edge
-set py [expr {$y(0) + $band}]
-foreach name {ota_outp ota_outn phi1 phi1e phi2 phi2e ibias icm vrefcm vx vdd} {
-    pin $name m3 0 $py 2000 [expr {$py + 2000}]
-    incr py 8000
+# summing nodes: ota1 inputs side by side, switches1 taps mirrored about its middle
+lassign [at ota1 4000 70300] px py
+rise $px $py $bus_y(sum_p)
+bus sum_p $px
+pin sum_p m6 [expr {$px - 820}] [expr {$bus_y(sum_p) - 820}] [expr {$px + 820}] [expr {$bus_y(sum_p) + 820}]
+lassign [at ota1 3000 71000] px py
+rise $px $py $bus_y(sum_n)
+bus sum_n $px
+pin sum_n m6 [expr {$px - 820}] [expr {$bus_y(sum_n) - 820}] [expr {$px + 820}] [expr {$bus_y(sum_n) + 820}]
+foreach {name dx} {sum_p -6000 sum_n 6000} {
+    lassign [at switches1 $dx 23380] px py
+    via via2 $px $py
+    rise $px $py $bus_y($name)
 }
 
-gds write [file join $out integrator1.gds]
+# hold nodes
+foreach {name dx} {hold_p -9950 hold_n 9950} {
+    lassign [at switches1 $dx 24300] px py
+    rise $px $py $bus_y($name)
+    bus $name $px
+}
+
+# ground: caps1's bus carried west over switches1 and ota1 to the cmfb1 side
+lassign [at switches1 0 26550] px py
+stack $px $py 1 3
+rise $px $py $bus_y(vss)
+lassign [at cmfb1 250 2600] px py
+hwire m3 $px [expr {$vss_x + 200}] $py 400
+via via3 $vss_x $py
+lassign [at ota1 -58530 43700] px py
+hwire m3 [expr {$vss_x - 200}] $px $py 400
+rise $vss_x $py $bus_y(vss)
+bus vss $vss_x
+pin vss m6 [expr {$vss_x - 820}] [expr {$bus_y(vss) - 820}] [expr {$vss_x + 820}] [expr {$bus_y(vss) + 820}]
+
+# supply: metal5 over cmfb1 onto the well tie of ota1
+lassign [at cmfb1 28600 9400] px py
+stack $px $py 3 5
+lassign [at ota1 -58560 73100] east
+hwire m5 $px $east $py 600
+via via4 $east $py
+pin vdd m3 {*}[at cmfb1 29800 9200] {*}[at cmfb1 29300 9600]
+pin icm m3 {*}[at cmfb1 29800 8500] {*}[at cmfb1 29300 8900]
+
+# common-mode control
+lassign [at cmfb1 250 9400] x1 y1
+lassign [at ota1 -58530 53500] x2 y2
+hwire m3 $x1 [expr {$cmc_x + 200}] $y1 400
+via via3 $cmc_x $y1
+vwire m4 $cmc_x $y2 $y1 400
+via via3 $cmc_x $y2
+hwire m3 [expr {$cmc_x - 200}] $x2 $y2 400
+
+# cmfb1 clocks and reference, on metal5 to the west edge. vrefcm steps north first to clear
+# the metal5 tabs of the sense capacitors.
+foreach {name dy} {phi1 131425 phi2 137925 vrefcm 18900} {
+    lassign [at cmfb1 250 $dy] px py
+    via via3 $px $py
+    set cross [expr {$name eq "vrefcm" ? $py + 1050 : $py}]
+    vwire m4 $px $py $cross 400
+    via via4 $px $cross
+    hwire m5 0 $px $cross 600
+    pin $name m5 0 [expr {$cross - 300}] 1000 [expr {$cross + 300}]
+}
+pin vx m3 {*}[at cmfb1 29800 132600] {*}[at cmfb1 29300 133000]
+
+# outputs: caps1's buses carried west to cmfb1, switches1 dropping onto them
+foreach {name dx} {outp 23000 outn 29000} {
+    lassign [at cmfb1 $dx 159980] px py
+    vwire m4 $px $bus_y($name) $py 400
+    via via3 $px $bus_y($name)
+    hwire m3 [expr {$px - 400}] [expr {$caps_x + 1000}] $bus_y($name) $m3_bus
+    pin $name m3 [expr {$px - 400}] [expr {$bus_y($name) - $m3_bus / 2}] [expr {$px + 600}] [expr {$bus_y($name) + $m3_bus / 2}]
+}
+foreach {name dx} {outn -9950 outp 9950} {
+    lassign [at switches1 $dx 7300] px py
+    via via3 $px $py
+    vwire m4 $px $bus_y($name) $py 400
+    via via3 $px $bus_y($name)
+}
+
+# ota1 outputs and bias, and the switch clocks, on metal4 to the south and north edges
+foreach {name dx dy} {ota_outp -34400 16000 ota_outn 34400 16000 ibias 45000 54200} {
+    lassign [at ota1 $dx $dy] px py
+    if {$name eq "ibias"} { via via3 $px $py }
+    vwire m4 $px 0 $py 400
+    pin $name m4 [expr {$px - 200}] 0 [expr {$px + 200}] 1000
+}
+lassign [at switches1 0 500] px py
+via via3 $px $py
+vwire m4 $px 0 $py 400
+pin phi2e m4 [expr {$px - 200}] 0 [expr {$px + 200}] 1000
+lassign [at switches1 -2500 29280] px py
+via via3 $px $py
+vwire m4 $px $py $top 400
+pin phi1e m4 [expr {$px - 200}] [expr {$top - 1000}] [expr {$px + 200}] $top
+
+# the other caps1 ports on stubs of its buses, clear of the labels inside caps1
+foreach name {inp inn fbp fbn cinj} {
+    rect m3 [expr {$caps_x - 5000}] [expr {$bus_y($name) - $m3_bus / 2}] [expr {$caps_x + 1000}] [expr {$bus_y($name) + $m3_bus / 2}]
+    pin $name m3 [expr {$caps_x - 5000}] [expr {$bus_y($name) - $m3_bus / 2}] [expr {$caps_x - 3000}] [expr {$bus_y($name) + $m3_bus / 2}]
+}
+
+set gds [file join $out integrator1.gds]
+gds write $gds
+add_extblock $gds
+
+# The active cells are copied out of integrator1.gds rather than written by magic, because a
+# second gds write in one session leaves pSD off the rppd cells.
+set script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+options = db.SaveLayoutOptions()
+options.select_cell(layout.cell(sys.argv[2]).cell_index())
+layout.write(sys.argv[3], options)
+}
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+foreach cell {switches1 cmfb1 ota1} {
+    set cell_gds [file join $out $cell.gds]
+    exec $python -c $script $gds $cell $cell_gds
+    add_extblock $cell_gds
+}
 quit -noprompt

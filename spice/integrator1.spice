@@ -12,11 +12,4 @@ xcmfb outp outn cmc vrefcm vx phi2 phi1 icm vdd vss cmfb1
 xswitch sum_p sum_n hold_p hold_n outp outn phi2e phi1e vss switches1
 xcap inp inn fbp fbn sum_p sum_n hold_p hold_n outp outn cinj vss caps1
 
-* wire loads, estimates until the layout is extracted
-cwsp sum_p vss 4f
-cwsn sum_n vss 4f
-cwhp hold_p vss 3f
-cwhn hold_n vss 3f
-cwop outp vss 40f
-cwon outn vss 40f
 .ends

@@ -1,4 +1,5 @@
 hokfilt start from both OTA outputs forced high
+.include ../../spice/hokfilt.spice
 .include ../adc_load.spice
 
 vdd vdd 0 {vdd}

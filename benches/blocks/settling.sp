@@ -1,4 +1,5 @@
 hokfilt step settling at the sampling instants, against a clock four times slower
+.include ../../spice/hokfilt.spice
 .include ../adc_load.spice
 .include ../solved_start.spice
 
