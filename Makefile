@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+CROSSED_JOBS ?= 2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -46,12 +47,14 @@ signoff: netlist layout
 	@grep -v '^\s*#' signoff/pending
 
 # crossed corners, run once outside CI: the clock generator and the tone at each corner's own
-# temperature, two at a time; failures are kept in the results file too
+# temperature, CROSSED_JOBS at a time; a corner whose folder holds figures is not run again, and
+# failures are kept in the results file too
 crossed: netlist
 	@mkdir -p build/crossed results
 	awk -F' = ' '/^name/ {name = $$2} /^temp/ {print name, $$2}' signoff/crossed.toml | tr -d '"' | \
-	xargs -P 2 -n 2 sh -c 'signoff sim -j 1 signoff/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
-	  --out build/crossed/$$0 > build/crossed/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/crossed/$$0.log'
+	xargs -P $(CROSSED_JOBS) -n 2 sh -c 'test -s build/crossed/$$0/spec/values.csv || { \
+	  signoff sim -j 1 signoff/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
+	  --out build/crossed/$$0 > build/crossed/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/crossed/$$0.log; }'
 	{ echo "row,where,value,unit,netlist"; for file in build/crossed/*/spec/values.csv; do tail -n +2 $$file; done; } > results/crossed.csv
 	cat build/crossed/*.log | grep -E '^row|exited' > results/crossed.log
 

@@ -256,3 +256,35 @@ error of 0.39 mV on a 227 mV sample read as -2.3% at slow (schematic, settling b
 and as -7.2% in the first design. The figure is now the error at the settled run's largest sample
 after the step, as a share of that sample. The same run gives -0.21% for integrator 1 and +0.04%
 for integrator 2.
+
+Wire loads of the drawn core
+----------------------------
+
+The schematic carried 40 fF on each integrator 1 output, 4 fF on each summing node and 3 fF on
+each hold node. The extracted core (signoff extract of 05:55 UTC) has 369 and 367 fF on outp and
+outn, 145 and 150 fF on sum_p and sum_n, and 213 and 222 fF on hold_p and hold_n. Most of it is
+inside caps1: the interleaved CI1 units couple outp to outn by 113 fF and hold_p to hold_n by
+88 fF. The estimates were dropped with the layout. At tt the stability bench then gave 67.4
+degrees for the amplify loop of integrator 1 (70.9 on the schematic) and 63.4 degrees for its
+common-mode loop (67.5).
+
+Loop bench with ideal surroundings
+----------------------------------
+
+The first bench of integrator 1's amplify loop alone held the far plate of C21 and the C12
+plates on an ideal source at the reset level, so C21 loaded OTA1 with its full 1.5 pF up to the
+crossover. On the extracted core it gave 54.8 degrees at slow. In phi1 that plate sits on
+integrator 2's summing node, which its reset network holds through about 1 kohm. The bench now
+drives integrator 1 with the real integrator 2, bias block and cmref, as the stability bench
+does, and gives 60.4 degrees at slow and 67.4 degrees at tt.
+
+Magic and the kit's generators
+------------------------------
+
+A second `gds write` in one Magic session left pSD off the rppd cells, and every resistor then
+failed LVS. The script writes caps1.gds and integrator1.gds from Magic and copies the other cells
+out of integrator1.gds with KLayout. With the gate contacted on one side only, the MOS generator
+brings its guard ring too close to the open gate ends (pSD.j), so those devices set
+set_y_to_guard to 0.6. From L = 0.5 um up the generator's Metal2 gate bar comes within 0.15 um of
+narrow stripes (M2.b), so those devices are drawn without the gate via and get their Via1 by
+hand. Magic also writes no EXTBlock over rppd, which is added to each GDS after it is written.

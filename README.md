@@ -71,8 +71,9 @@ to within the line width. The tone's largest harmonic is the third, at -82 dBc.
 
 ## Use
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the
-project's sign-off command. On a fresh machine two commands do everything:
+The project needs ngspice, xschem, Magic, a Python with KLayout's module (`$PYTHON_EXE`), the IHP
+SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a `signoff run`
+that ends in SIGNOFF PASS is signed off. On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
@@ -80,6 +81,17 @@ project's sign-off command. On a fresh machine two commands do everything:
 | `make test` | the tests: measurement tests (pytest), the layout, `signoff run` on `signoff/integrator1.toml` and `signoff/hokfilt.toml`, and the list of open items |
 
 `.ci/run` checks the tools, installs what is missing and calls `make test`.
+
+Runs too long for CI are make targets. Each writes its figures, failures included, to a results
+file that is committed with the target.
+
+| command | what it runs | results |
+|---|---|---|
+| `make crossed` | the clock generator and the tone at the twelve crossed corners of `signoff/crossed.toml`, each at its own temperature | `results/crossed.csv`, `results/crossed.log` |
+| `make incm` | the tone at both ends of the input common-mode range, 0.5 VDD within 0.1 V | `results/incm.csv`, `results/incm.log` |
+| `make mismatch` | the stability and start-up benches with fixed-seed mismatch at tt | `results/mismatch.csv`, `results/mismatch.log` |
+| `make layout` | the GDS of integrator 1 under `build/layout/` | |
+| `make doc/integrator1_layout.png` | the picture of the drawn core, rendered by `layout/render.py` from the built GDS | `doc/integrator1_layout.png` |
 
 ## Layout of the project
 
@@ -102,4 +114,4 @@ project's sign-off command. On a fresh machine two commands do everything:
 | inp, inn | input | differential input, common mode 0.5 VDD within 0.1 V, 0.8 Vpp full scale, driven through 1 kohm |
 | outp, outn | output | differential output, valid at the fall of sample, each loaded by a 1 pF ADC sampling capacitor |
 | clk | input | 10 MHz clock; phi1 follows clk high and phi2 clk low |
-| sample | output | ADC strobe, an early copy of phi2; the output is taken at its fall |
+| sample | output | ADC strobe, rises with phi2 and falls 0.5 to 2 ns before phi2e; the output is taken at its fall |
