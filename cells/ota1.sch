@@ -30,18 +30,18 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=bp_tail}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=bp_tail}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
 T {tail diode: 1/16 of the tail, weak inversion} 460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=3u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=bp_load}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-T {5 uA into the load diode} 720 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA into the load diode, four 1 um fingers like the bias diode} 720 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M5 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=bp_load}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=bp_load}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
-T {load diode: 1/44 of a second-stage load} 980 50 0 0 0.2 0.2 {}
+T {load diode: one 8 um finger like the loads and bleeds} 980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M6 l=0.26u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=bp_tail}
@@ -96,13 +96,13 @@ C {lab_pin.sym} 240 440 0 0 {name=l54 lab=xn}
 C {lab_pin.sym} 280 470 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 280 440 0 1 {name=l56 lab=vss}
 T {second stage: matched to M13} 200 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=M15 l=0.5u w=88u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=M15 l=0.5u w=88u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 500 440 0 0 {name=l58 lab=bp_load}
 C {lab_pin.sym} 540 470 0 1 {name=l59 lab=outp}
 C {lab_pin.sym} 540 440 0 1 {name=l60 lab=vdd}
-T {second-stage load: 0.4 V headroom at 1.08 V} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M16 l=0.5u w=88u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second-stage load: 0.4 V headroom at 1.08 V, 11x the load diode in like fingers} 460 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M16 l=0.5u w=88u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 760 440 0 0 {name=l62 lab=bp_load}
 C {lab_pin.sym} 800 470 0 1 {name=l63 lab=outn}
@@ -124,14 +124,14 @@ C {sg13g2_pr/cap_cmim.sym} 260 660 0 0 {name=C2 model=cap_cmim w=30.5e-6 l=30.5e
 C {lab_pin.sym} 260 630 0 0 {name=l71 lab=zn}
 C {lab_pin.sym} 260 690 0 0 {name=l72 lab=outn}
 T {miller cap: matched to C1} 200 710 0 0 0.2 0.2 {}
-T {bleed: 20 uA, 4x the load diode in like fingers, above the fixed load, so a start with both outputs high cannot hold} 1500 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M17 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleed: 20 uA, a copy of the load diode, above the fixed load, so a start with both outputs high cannot hold} 1500 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=lM17s lab=vdd}
 C {lab_pin.sym} 1540 0 0 0 {name=lM17g lab=bp_load}
 C {lab_pin.sym} 1580 30 0 0 {name=lM17d lab=xp}
 T {bleed: matched to M17} 1760 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 0 0 0 {name=lM17b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=M18 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=M18 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=lM18s lab=vdd}
 C {lab_pin.sym} 1800 0 0 0 {name=lM18g lab=bp_load}
 C {lab_pin.sym} 1840 30 0 0 {name=lM18d lab=xn}

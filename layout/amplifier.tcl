@@ -441,7 +441,7 @@ proc draw_ota1 {} {
     set bleeds [mos sg13_lv_nmos M11 -18180 $nrow 1000 3000 4 top viagate 0]
     set m1 [mos sg13_lv_nmos M1 14800 $nrow 1000 3000 2 top viagate 0]
     set m2 [mos sg13_lv_nmos M2 21890 $nrow 1000 3000 1 top viagate 0]
-    set m4 [mos sg13_lv_nmos M4 27290 $nrow 1000 3000 1 top viagate 0]
+    set m4 [mos sg13_lv_nmos M4 49220 $nrow 1000 3000 4 top viagate 0]
     set straps [dict create xp $n1 vss $n2 xn $n3 outp $n1 outn $n1 ibias $n1 bp_tail $n1 bp_load $n1]
     strap $m13 {outp vss outp vss outp vss outp vss outp} $straps
     strap $m14 {outn vss outn vss outn vss outn vss outn} $straps
@@ -449,7 +449,7 @@ proc draw_ota1 {} {
     strap $bleeds {xp vss xn vss xp} $straps
     strap $m1 {ibias vss ibias} $straps
     strap $m2 {bp_tail vss} $straps
-    strap $m4 {bp_load vss} $straps
+    strap $m4 {bp_load vss bp_load vss bp_load} $straps
     gate_tap $m13 [gate_x $m13 4] $ng1
     gate_tap $m14 [gate_x $m14 3] $ng1
     gate_tap $loads [gate_x $loads 5] $ng2
@@ -502,19 +502,19 @@ proc draw_ota1 {} {
     set p3 71700
     set pg1 84500
     set pg2 85200
-    set m15 [mos sg13_lv_pmos M15 -38360 $prow 2000 500 44 top viagate 0]
-    set m16 [mos sg13_lv_pmos M16 38360 $prow 2000 500 44 top viagate 0]
+    set m15 [mos sg13_lv_pmos M15 -52880 $prow 8000 500 11 top viagate 0]
+    set m16 [mos sg13_lv_pmos M16 52880 $prow 8000 500 11 top viagate 0]
     set m6 [mos sg13_lv_pmos M6 -11260 $prow 8000 260 16 top]
-    set m17 [mos sg13_lv_pmos M17 0 $prow 2000 500 8 top viagate 0]
+    set m17 [mos sg13_lv_pmos M17 0 $prow 8000 500 2 top viagate 0]
     set m3 [mos sg13_lv_pmos M3 6460 $prow 8000 260 1 top]
-    set m5 [mos sg13_lv_pmos M5 9840 $prow 2000 500 1 top viagate 0]
+    set m5 [mos sg13_lv_pmos M5 9840 $prow 8000 500 1 top viagate 0]
     set straps [dict create vdd $p1 outp $p2 outn $p2 tail $p2 xp $p2 bp_tail $p2 xn $p3 bp_load $p3]
     set pattern {}
-    for {set k 0} {$k <= 44} {incr k} { lappend pattern [expr {$k % 2 ? "vdd" : "out"}] }
+    for {set k 0} {$k <= 11} {incr k} { lappend pattern [expr {$k % 2 ? "vdd" : "out"}] }
     strap $m15 [string map {out outp} $pattern] $straps
-    strap $m16 [string map {out outn} $pattern] $straps
+    strap $m16 [string map {out outn} [lreverse $pattern]] $straps
     strap $m6 {vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd} $straps
-    strap $m17 {xp vdd xn vdd xp vdd xn vdd xp} $straps
+    strap $m17 {xp vdd xn} $straps
     strap $m3 {bp_tail vdd} $straps
     strap $m5 {bp_load vdd} $straps
     hwire m3 [expr {-$edge}] $edge $p1 400
@@ -525,7 +525,11 @@ proc draw_ota1 {} {
     gate_tap $m6 [gate_x $m6 8] $pg1
     gate_tap $m3 6460 $pg1
     hwire m3 [expr {[gate_x $m6 8] - 200}] 20400 $pg1 400
-    hwire m3 [expr {[gate_x $m15 22] - 200}] [expr {[gate_x $m16 22] + 200}] $pg2 400
+    hwire m3 [expr {[gate_x $m15 5] - 200}] [expr {[gate_x $m16 5] + 200}] $pg2 400
+    hwire m3 -48920 -34200 $p2 400
+    hwire m3 34200 48920 $p2 400
+    hwire m3 -3720 -680 $p2 400
+    hwire m3 680 1960 $p3 400
 
     # links between the rows on metal4
     set links [list \
@@ -534,7 +538,7 @@ proc draw_ota1 {} {
         -1080 $n1 $a2       1080 $n3 $a3 \
         -6780 $a1 $p2       6140 $p2 $pg1 \
         9400 $p3 $pg2       20200 $n1 $pg1 \
-        25600 $n1 $pg2      11420 $n1 $ng3 \
+        42460 $n1 $pg2      11420 $n1 $ng3 \
         -20000 $resistor_top $n1   20000 $resistor_top $n3]
     foreach {x low high} $links {
         vwire m4 $x $low $high 400
@@ -552,7 +556,7 @@ proc draw_ota1 {} {
     set x [ring_tap $m15 left $prow 4]
     vwire m4 $x $p1 $prow 400
     via via3 $x $p1
-    foreach {a b} [list $m13 $bleeds $bleeds $loads $loads $m1 $m1 $m2 $m2 $m4 $m4 $m14] {
+    foreach {a b} [list $m13 $bleeds $bleeds $loads $loads $m1 $m1 $m2 $m2 $m14 $m14 $m4] {
         hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $nrow 500
     }
     set x [ring_tap $m13 left $nrow 3]
