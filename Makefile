@@ -59,12 +59,14 @@ crossed: netlist
 	cat build/crossed/*.log | grep -E '^row|exited' > results/crossed.log
 
 # the tone at both ends of the input common-mode range, each end at the corner and temperature
-# where it hurts most: high at slow and cold (pair headroom), low at fast and hot (plate leakage)
+# where it hurts most: high at slow and cold (pair headroom), low at fast and hot (plate leakage);
+# a point whose folder holds figures is not run again
 incm: netlist
 	@mkdir -p build/incm results
 	printf '%s\n' 'tt 27 0.1' 'tt 27 -0.1' 'slow -40 0.1' 'fast 125 -0.1' | \
-	xargs -P 2 -L 1 sh -c 'signoff sim -j 1 signoff/hokfilt.toml thd --corner $$0 --at temp=$$1 --at incm=$$2 \
-	  --out build/incm/$$0_$$2 > build/incm/$$0_$$2.log 2>&1 || echo "$$0 $$2: signoff sim exited $$?" >> build/incm/$$0_$$2.log'
+	xargs -P 2 -L 1 sh -c 'test -s build/incm/$$0_$$2/spec/values.csv || { \
+	  signoff sim -j 1 signoff/hokfilt.toml thd --corner $$0 --at temp=$$1 --at incm=$$2 \
+	  --out build/incm/$$0_$$2 > build/incm/$$0_$$2.log 2>&1 || echo "$$0 $$2: signoff sim exited $$?" >> build/incm/$$0_$$2.log; }'
 	{ echo "row,where,value,unit,netlist"; for file in build/incm/*/spec/values.csv; do tail -n +2 $$file; done; } > results/incm.csv
 	cat build/incm/*.log | grep -E '^row|exited' > results/incm.log
 

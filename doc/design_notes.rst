@@ -288,3 +288,31 @@ brings its guard ring too close to the open gate ends (pSD.j), so those devices 
 set_y_to_guard to 0.6. From L = 0.5 um up the generator's Metal2 gate bar comes within 0.15 um of
 narrow stripes (M2.b), so those devices are drawn without the gate via and get their Via1 by
 hand. Magic also writes no EXTBlock over rppd, which is added to each GDS after it is written.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+The extracted netlist has one transistor per drawn finger, so the first drawn integrator 1 had 203
+transistors where its schematic has 33, and the whole filter nearly doubled its device count.
+The tone bench on the extracted core ran past the 30-minute limit of a run in the crossed-corner
+target, and the sign-off run was estimated at about 750 CPU-minutes. Three changes bring it down:
+
+* ota1's second-stage loads use eleven 8 um fingers in place of forty-four 2 um fingers, with the
+  load diode and both bleeds as single 8 um fingers and four bias fingers feeding the diode
+  (20 uA, 15 uA more per OTA). The extracted core has 134 transistors. The amplify loop of
+  integrator 1 alone (loop bench, extracted) gives 60.5 to 67.5 degrees.
+* Every whole-filter transient sets trtol to 20, which took 30% fewer steps and moved no sampled
+  output by more than 0.02 mV in 167 mV (1.05 us at tt, against the default).
+* The offset, start-up and forced-start benches run at reltol 3e-4, which took a third fewer steps
+  and moved a sample by 0.07 mV in 167 mV. The tone, response and settling benches stay at 1e-4.
+
+The long benches also get 60 minutes a run.
+
+DC gain of the extracted core
+-----------------------------
+
+At tt the response bench gave a DC gain of -0.06 dB on the schematic and -0.23 dB with the first
+extracted core (f3db 495.9 and 501.2 kHz). The couplings of the summing nodes to the C11 and C12
+plates are equal on both sides (5.4 and 5.5 fF) and do not explain it, and the floating-plate
+parasitics of CI1 return to the same level every cycle. The cause has not been found yet. The
+function row (within 1 dB) is met.
