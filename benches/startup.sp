@@ -16,9 +16,7 @@ xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
-* a millivolt offset and microsecond start-up need less than the tone: 3e-4 moved a 167 mV
-* sample by 0.07 mV against 1e-4 and took a third fewer steps
-.option reltol=3e-4 method=gear trtol=20
+.option reltol=1e-4 method=gear
 .save v(vdd) v(sample) v(outp) v(outn) v(xdut.xbias.nres)
 .tran 5n {(ramp_us+6)*1u} uic
 .control

@@ -295,16 +295,18 @@ Extracted core too slow to simulate
 The extracted netlist has one transistor per drawn finger, so the first drawn integrator 1 had 203
 transistors where its schematic has 33, and the whole filter nearly doubled its device count.
 The tone bench on the extracted core ran past the 30-minute limit of a run in the crossed-corner
-target, and the sign-off run was estimated at about 750 CPU-minutes. Three changes bring it down:
+target, and the sign-off run was estimated at about 750 CPU-minutes. These changes were made:
 
 * ota1's second-stage loads use eleven 8 um fingers in place of forty-four 2 um fingers, with the
   load diode and both bleeds as single 8 um fingers and four bias fingers feeding the diode
   (20 uA, 15 uA more per OTA). The extracted core has 134 transistors. The amplify loop of
   integrator 1 alone (loop bench, extracted) gives 60.5 to 67.5 degrees.
-* Every whole-filter transient sets trtol to 20, which took 30% fewer steps and moved no sampled
-  output by more than 0.02 mV in 167 mV (1.05 us at tt, against the default).
-* The offset, start-up and forced-start benches run at reltol 3e-4, which took a third fewer steps
-  and moved a sample by 0.07 mV in 167 mV. The tone, response and settling benches stay at 1e-4.
+* The whole-filter transients ran with trtol at 20 (30% fewer steps, no sample moved by more than
+  0.02 mV in 167 mV) and the offset and start-up benches with reltol at 3e-4 (a third fewer
+  steps). In the sign-off run of 06:42 UTC three runs then stopped with 'timestep too small' at
+  the input node inp (thd at tt, offset at fast sample 13, startup at fast with the 10 us ramp),
+  the node that had failed the same way under trapezoidal integration. Both settings were
+  returned to their defaults, which no run has failed with.
 
 The long benches also get 60 minutes a run.
 

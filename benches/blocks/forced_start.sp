@@ -20,9 +20,7 @@ xadcn outn sample clear ref 0 adc_load
 .ic v(outp)={vdd} v(outn)={vdd} v(xdut.v1p)={vdd} v(xdut.v1n)={vdd}
 .ic v(xdut.sum1p)={vdd} v(xdut.sum1n)={vdd} v(xdut.sum2p)={vdd} v(xdut.sum2n)={vdd}
 
-* a millivolt offset and microsecond start-up need less than the tone: 3e-4 moved a 167 mV
-* sample by 0.07 mV against 1e-4 and took a third fewer steps
-.option reltol=3e-4 method=gear trtol=20
+.option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
 .control
 set num_threads=1

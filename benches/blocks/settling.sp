@@ -19,7 +19,7 @@ xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
-.option reltol=1e-4 method=gear trtol=20
+.option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
 .control
 set num_threads=1
