@@ -2,10 +2,12 @@ Design notes
 ============
 
 Each entry records a design failure met while building hokfilt: what failed, its cause and its
-fix. Every figure comes from a schematic simulation in ngspice with the kit's models, at the corner
-named. Loop figures come from the stability bench, timing from the clock generator bench, bias
-figures from the bias bench, and whole-filter figures from the bench that the entry names. Entries
-are in the order met, so a later entry can change a figure quoted in an earlier one.
+fix. Every figure comes from an ngspice simulation with the kit's models, at the corner named, of
+the schematics until integrator 1 was drawn and of the filter with integrator 1 extracted after
+that, as each entry says. Loop figures come from the stability bench, timing from the clock
+generator bench, bias figures from the bias bench, and whole-filter figures from the bench that
+the entry names. Entries are in the order met, so a later entry can change a figure quoted in an
+earlier one.
 
 Floating resistor bodies
 ------------------------
@@ -318,3 +320,120 @@ extracted core (f3db 495.9 and 501.2 kHz). The couplings of the summing nodes to
 plates are equal on both sides (5.4 and 5.5 fF) and do not explain it, and the floating-plate
 parasitics of CI1 return to the same level every cycle. The cause has not been found yet. The
 function row (within 1 dB) is met.
+
+Crossed corners
+---------------
+
+`make crossed` runs the clock generator and the tone at the crossed corners of
+`signoff/crossed.toml`, each at its own temperature, and writes `results/crossed.csv`. Passives
+are typical unless the corner names them. The clock generator figures below come from single
+runs of its bench (schematic, 05:10 to 05:20 UTC), the tone from `make crossed` (schematic,
+05:42 UTC, before the layout was drawn). Every clock row holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, VDD, temperature, passives
+     - gap (ns)
+     - sample lead (ns)
+     - cinj fall (ns)
+     - THD (dBc)
+   * - ss_low_hot
+     - ss, 1.08 V, 125 C, wcs
+     - 2.19
+     - 1.65
+     - 1.70
+     - -65.2
+   * - ff_low_hot
+     - ff, 1.08 V, 125 C, bcs
+     - 1.62
+     - 1.33
+     - 1.29
+     - -57.5
+   * - sf_low_cold
+     - sf, 1.08 V, -40 C
+     - 1.40
+     - 1.05
+     - 1.16
+     - not run
+   * - sf_low_hot
+     - sf, 1.08 V, 125 C
+     - 1.86
+     - 1.48
+     - 1.51
+     - not run
+   * - sf_high_cold
+     - sf, 1.32 V, -40 C
+     - 1.02
+     - 0.79
+     - 0.81
+     - not run
+   * - sf_high_hot
+     - sf, 1.32 V, 125 C
+     - 1.44
+     - 1.16
+     - 1.15
+     - not run
+   * - fs_low_cold
+     - fs, 1.08 V, -40 C
+     - 1.41
+     - 1.03
+     - 1.08
+     - not run
+   * - fs_low_hot
+     - fs, 1.08 V, 125 C
+     - 1.89
+     - 1.48
+     - 1.43
+     - not run
+   * - fs_high_cold
+     - fs, 1.32 V, -40 C
+     - 1.01
+     - 0.76
+     - 0.75
+     - not run
+   * - fs_high_hot
+     - fs, 1.32 V, 125 C
+     - 1.45
+     - 1.15
+     - 1.08
+     - not run
+   * - ss_bcs_passives
+     - ss, 1.08 V, -40 C, bcs
+     - 1.63
+     - 1.16
+     - 1.32
+     - not run
+   * - ff_wcs_passives
+     - ff, 1.32 V, 125 C, wcs
+     - 1.30
+     - 1.07
+     - 1.02
+     - not run
+
+The tone at ff, 1.08 V, 125 C meets the -55 dBc row by only 2.5 dB. Its third harmonic is -58 dBc
+and its fifth -74.5 dBc, with the output common mode on target (0.421 V) and the swing between
+0.226 V and 0.617 V, so the output stage compresses symmetrically at the low supply, where the
+hot, fast bias lines carry about 1.6 times their nominal current. The ten other tone runs were
+started on the drawn core and stopped twice: once at the 30-minute limit of a run, and once to
+leave the cores to the sign-off run. They are still to be run.
+
+Input common-mode range
+-----------------------
+
+`make incm` runs the tone with the input common mode 0.1 V above and below 0.5 VDD, at tt, at
+slow and cold for the high end (pair headroom) and at fast and hot for the low end (plate
+leakage), and writes `results/incm.csv`. At tt on the schematic (05:42 UTC) THD is -83.1 dBc at
++0.1 V and -82.6 dBc at -0.1 V. The slow and fast ends were stopped with the crossed corners and
+are still to be run.
+
+Mismatch at tt
+--------------
+
+`make mismatch` (06:00 to 06:50 UTC, integrator 1 extracted with its first ota1, the rest
+schematic) ran the stability bench with five fixed-seed mismatch samples and the start-up bench
+with three at each ramp, and wrote `results/mismatch.csv`. Every loop holds: the differential
+margins are 67.0 to 75.3 degrees for integrator 1 amplify, 70.1 to 71.3 reset, 84.5 to 96.5 and
+86.3 to 88.1 for integrator 2, and the lowest common-mode margin (integrator 2 in reset) is 61.5 to
+63.8 degrees. The output common mode settles within 0.55 us and the bias within 0.42 us.
