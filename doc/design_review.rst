@@ -25,8 +25,9 @@ the model.
      - major
      - Chain budgeted: tau 4 ns in both loops, GBW 60 MHz, second-stage gm 2.0 mS, slew at most
        8 ns, linear error measured per corner.
-     - settling guard bench; f3db and function rows at every corner; model_f3db row
-     - Settling guard (schematic, make guards): integrator 1 0.01%, -0.90%, -0.05% and integrator 2 0.15%, -7.2%, -0.51% at tt, slow, fast. Integrator 2 misses at slow and is listed. Whole filter (schematic, sign-off run of 2026-12-20): f3db 496.4, 489.4 and 495.4 kHz at tt, slow and fast, met.
+     - settle_int1 and settle_int2 rows at every corner; f3db and function rows at every corner;
+       model_f3db row
+     - settle_int1 -0.01%, -0.35%, -0.01% and settle_int2 -0.01%, -0.10%, -0.02% at tt, slow and fast (sign-off run of 07:32 UTC, integrator 1 extracted), met. The first design's -7.2% for integrator 2 at slow was its error against the one-cycle change of its sample, not against the sample (design notes). f3db 502.0, 494.6 and 501.8 kHz, met.
    * - R2
      - S1 hold-switch leakage at 125 C
      - In the hold S1 has its gate at 0 and its source near 0 V, so it conducts in subthreshold.
@@ -35,8 +36,9 @@ the model.
      - major
      - S1 of minimum length and the least width the amplify-loop phase margin allows. Charge lost
        in one hold at ff, 1.32 V, 125 C must stay under 0.03% of full-scale CI charge.
-     - hold guard bench at the fast corner; thd row at 125 C on every corner
-     - Hold guard (schematic, fast): 0.028% for CI1, 0.32% for CI2, a listed miss. A stack of two S1 devices gave 0.12%. THD at 125 C (schematic, same run): -63.4, -54.5 and -63.8 dBc at tt, slow and fast. The slow point misses and is listed as open.
+     - hold_int1 and hold_int2 rows at the fast corner, 1.08 V and 1.32 V; thd row at 125 C on
+       every corner
+     - With the reset level at 0.32 VDD and S1 at 2 um: hold_int1 at most 0.0041% and hold_int2 at most 0.0193% (sign-off run of 07:32 UTC, schematic switches), met. THD at 125 C -69.9, -65.9 and -73.6 dBc at tt, slow and fast (integrator 1 extracted), met.
    * - R3
      - PMOS input-pair headroom at the slow corner, and a latched start
      - At ss, -40 C, 1.08 V a short-channel pair saturates only 30 to 110 mV above VOCM_R. With
@@ -45,9 +47,9 @@ the model.
      - major
      - Input pair of 0.5 um or longer, tail saturation voltage at most 80 mV, headroom to
        VOCM_R + 0.15 V at the slow corner, CMFB controlling enough load current.
-     - startup rows (1 us and 10 us ramps) at every corner; forced-start guard bench at the slow
-       corner
-     - Forced start (schematic, slow, both outputs and summing nodes at vdd): recovery in 0.40 us and 0.45 us. The first cut latched high on a 10 us ramp until a first-stage bleed was added. startup_cm (same run): at most 1.57 us over both ramps and all corners, met.
+     - startup rows (1 us and 10 us ramps) at every corner; recover_int1 and recover_int2 rows at
+       the slow corner
+     - recover_int1 0.40 us and recover_int2 0.25 us from both outputs and summing nodes at vdd (sign-off run of 07:32 UTC), met. The first cut latched high on a 10 us ramp until a first-stage bleed was added. startup_cm at most 1.27 us over both ramps and all corners, met.
    * - R4
      - Reset loop slower than budgeted, and its resistance spread over corners
      - With Rf and Rin made of switch resistance alone their value moves 1.6 to 1.8 times between
@@ -57,9 +59,9 @@ the model.
      - Each reset branch is an rppd resistor in series with a switch of at most 15% of its
        resistance, with a lead capacitor across Rf where needed. Reset phase margin of 60 degrees
        at typical, residue under 0.5%.
-     - pm_int1_reset, pm_int2_reset and their common-mode rows at every corner; settling guard
-       bench
-     - Reset margins (schematic, same run): integrator 1 72.7 to 77.6 degrees, integrator 2 86.9 to 93.2 degrees, common mode 58.1 to 70.3 degrees, met at every corner.
+     - pm_int1_reset, pm_int2_reset and their common-mode rows at every corner; settle_int1 and
+       settle_int2 rows
+     - Reset margins (sign-off run of 07:32 UTC, integrator 1 extracted): integrator 1 67.4 to 74.3 degrees, integrator 2 83.6 to 91.6 degrees, common mode 55.3 to 67.3 (integrator 1) and 56.5 to 67.6 degrees (integrator 2), met at every corner. The lowest, integrator 1's common-mode loop at fast, lost 3.8 degrees to extraction.
    * - R5
      - CI CPU budget left out the planted faults
      - A fault on the thd row reruns it at every corner (48 CPU-minutes), one on offset 90, which
@@ -68,7 +70,7 @@ the model.
      - Faults aim at short rows (stability, own checks), offset runs 25 cycles from a solved
        start. Budget 240 CPU-minutes and 35 minutes on 8 cores.
      - wall time of the whole signoff run, recorded at each landing
-     - The whole signoff run took 35.0 minutes on 8 cores (1987 s for the rows, 115 s for the two faults), at the 35-minute budget. The benches run with gear integration, which costs about 1.2 times damped trapezoidal integration but was the only setting without a 'timestep too small' failure.
+     - Missed. `make test` on a clean clone took 74.4 minutes on 8 cores (sign-off run of 07:32 UTC), against 45 minutes, with the spec rows 72.9 minutes (4371 s) and the three faults 53 s. The runs add up to 515 CPU-minutes: offset 222 (60 runs of 3.7, at three corners since the lock added them), thd 158 (7 runs of up to 24), startup 79, response 38, settling 8, forced start 5, clock generator 3, stability 2. The extracted core first had one transistor per finger (203), and ota1's loads were redrawn with wider fingers (134). A looser step control (trtol 20, reltol 3e-4) took a third fewer steps but stopped three runs with 'timestep too small' at the input node, and was reverted (design notes).
    * - R6
      - Cinj1 fell onto a floating summing node
      - Cinj1 followed phi1, so its falling edge came after S1 opened and before the reset network
@@ -76,8 +78,8 @@ the model.
      - minor
      - cinj rises with phi1 and falls only after phi2e has closed the reset network of
        integrator 1.
-     - clockgen guard bench (cinj_fall_ns); response row
-     - Clockgen guard (schematic): cinj falls 1.02 to 1.32 ns after phi2e reaches 90%, at every corner.
+     - clock_cinj_fall row at every corner; response row
+     - clock_cinj_fall 1.01 to 1.31 ns over the three corners (sign-off run of 07:32 UTC) and 0.75 to 1.70 ns over the twelve crossed corners (clockgen bench, schematic), met.
    * - R7
      - Input network left the C11 plate short of vss
      - One shunt behind two series sections leaves Ron/(2 kohm + Ron) of the input, a gain error
@@ -85,22 +87,22 @@ the model.
      - minor
      - Each 1 kohm section has its own shunt, so the residue is about 0.1%.
      - function and function_tt rows
-     - function (same run): DC gain -0.08, 0.03 and -0.13 dB at tt, slow and fast; function_tt -0.12 dB, met.
+     - function -0.24, -0.12 and -0.31 dB at tt, slow and fast; function_tt -0.30 dB (sign-off run of 07:32 UTC, integrator 1 extracted), met.
    * - R8
      - Floating-plate excursion understated
      - VG2 sits 12 to 15 mV below VOCM_R, so the CI2 plate reaches -0.05 to -0.08 V at full
        scale, not -0.035 to -0.065 V.
      - minor
      - Figures corrected. The leakage itself is R2.
-     - hold guard bench
-     - Hold guard, as R2.
+     - hold_int1 and hold_int2 rows
+     - As R2.
    * - R9
      - Output sampling instant defined inconsistently
      - H(z) holds only when input and output are both taken at the same fall of phi2e.
      - minor
      - Both sampled at the same fall of phi2e. W(n) depends on U(n-1).
      - test of the response script with a known impulse response
-     - pytest test_response_script_on_a_known_biquad passes (500 kHz within 0.1%).
+     - pytest test_response_script_on_a_known_biquad passes (500 kHz within 0.1%). Both are now taken at the fall of sample (R16).
    * - R10
      - MIM area underestimated
      - 105 units of 250 fF are 17,500 um2, and the dummy ring and the cmref decoupling bring the
@@ -108,7 +110,7 @@ the model.
      - minor
      - Area budget corrected.
      - area of the drawn integrator 1
-     - Not covered yet: integrator 1 is not drawn.
+     - Integrator 1 drawn: 57,566 um2 in all, of which the capacitor array (64.4 units and a ring of 36 dummies) takes 26,263 um2 and 16,708 um2 of MIM (signoff run of integrator1, same CI). Integrator 2, the references and the layout of the whole filter are not drawn, so the 32,000 um2 estimate of all MIM is not checked.
 
    * - R11
      - Floating CI plate below ground at 1.08 V
@@ -119,7 +121,7 @@ the model.
      - Reset level 0.32 VDD, so the plate's low end is near +0.06 V at 1.08 V.
      - hold_int1 and hold_int2 rows at the fast corner at 1.08 V and 1.32 V; thd row at every
        corner; thd at ff, 1.08 V, 125 C among the crossed corners
-     - RESULT_R11
+     - hold_int1 at most 0.0041% and hold_int2 at most 0.0193% at ff, 125 C, 1.08 V (sign-off run of 07:32 UTC), against 0.32% before. THD at 125 C -69.9, -65.9 and -73.6 dBc at tt, slow and fast (integrator 1 extracted), met. At ff, 1.08 V, 125 C THD is -57.5 dBc (make crossed, schematic, before the layout), met with 2.5 dB to spare.
    * - R12
      - ADC strobe on the same edge as the opening of integrator 1's reset network
      - sample fell 40 ps before phi2e. At ss, 1.08 V, 125 C the output common mode at the sampling
@@ -127,7 +129,7 @@ the model.
      - major
      - sample falls a stated margin (0.5 to 2 ns) before phi2e at every corner.
      - clock_sample_lead row at every corner; thd row at the slow corner's hot end
-     - RESULT_R12
+     - clock_sample_lead 1.04 to 1.16 ns at the three corners (sign-off run of 07:32 UTC) and 0.76 to 1.65 ns at the twelve crossed corners (clockgen bench, schematic), met. THD at ss, 1.08 V, 125 C -65.9 dBc (integrator 1 extracted), against -54.5 dBc before, met.
    * - R13
      - Held amplify state of the stability bench has no operating point on the real cell
      - With phi1 and phi1e held, the amplifying summing node connects only to capacitors, gates and
@@ -136,7 +138,7 @@ the model.
      - Summing-node pins on both integrators, open in hokfilt. The stability bench ties each
        amplifying summing node to the reset level with a DC short.
      - stability rows, with the summing-node level printed
-     - RESULT_R13
+     - The stability bench (stability rows, sign-off run of 07:32 UTC) prints each amplifying summing node at 0.32 VDD (0.384 V at tt) and its operating point no longer falls back to a transient one. pm_int1_amplify 60.5 to 67.5 degrees and pm_int2_amplify 82.0 to 85.2 degrees, met.
    * - R14
      - Switch widening for the raised reset level understated
      - At 0.346 V a 1/0.13 um NMOS has 4.96 kohm at ss, -40 C, 1.8 times its 2.73 kohm at 0.270 V,
@@ -144,7 +146,7 @@ the model.
      - minor
      - Reset network sized from 5.0 kohm um, S1 from 7.2 kohm um, hold loss rechecked.
      - settle rows and pm rows at the slow corner; hold rows
-     - RESULT_R14
+     - Rf switches 32 um, Rin switch 12 um, S1 2 um in both integrators. settle_int1 -0.35% and settle_int2 -0.10% at slow, pm_int1_reset 74.3 degrees at slow, hold rows as R11 (sign-off run of 07:32 UTC), met.
    * - R15
      - Capacitor table kept the old Cinj1
      - Built as tabled, the extra 0.28 unit lifts VG1 by 25 mV, and with a high input common mode
@@ -153,7 +155,7 @@ the model.
      - Cinj1 is 2.2 units, drawn as two 1.1-unit squares a side.
      - summing-node level printed by the stability bench; area of the drawn core; the tone at the
        ends of the input common-mode range (make incm)
-     - RESULT_R15
+     - Cinj1 is 2.2 units (0.554 pF a side in the kit's model). The drawn core passes LVS with it. THD at tt with the input common mode 0.1 V high and low is -83.1 and -82.6 dBc (make incm, schematic). The slow and fast ends of make incm are still to be run.
    * - R16
      - Output sampling instant defined two ways
      - Read at the fall of phi2e, the output would be taken after integrator 1's reset network
@@ -161,7 +163,7 @@ the model.
      - minor
      - Outputs are taken at the fall of sample in every bench and measurement.
      - response and thd benches, which sample at the fall of sample; the measurement tests
-     - RESULT_R16
+     - Every bench and the measurement code take the output and the input at the fall of sample; the measurement tests pass (pytest, same CI run).
 
 Not reviewed: CMFB loop stability in detail, the clock generator's delays over corners, the
 beta multiplier's start-up circuit, 1/f noise, and MIM mismatch.

@@ -22,48 +22,69 @@ inp/inn --> input_reset --> C11 -->+-------------+ v1  C21 +-------------+ outp/
 
 ## Results
 
-Only `signoff run signoff/hokfilt.toml` ending in SIGNOFF PASS is signed off. The figures below
-come from the sign-off run of 2026-12-20 (`signoff run signoff/hokfilt.toml` in `make test` on a
-clean clone, 00:04 to 00:39 UTC). They are schematic simulations with estimated wire loads. The
-model and the drawn core are not built yet, so no figure comes from either.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. The figures below come from the
+sign-off run of 2026-12-20 (`make test` on a clean clone, 07:32 to 08:47 UTC). Integrator 1 is
+drawn and simulated extracted (capacitance only) in every bench of `signoff/hokfilt.toml`, and the
+rest of the filter is simulated from its schematics. signoff labels these rows "on the
+schematic", because most cells of the run are schematics. The model is not built yet, so no
+figure comes from it.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| f3db (kHz) | 470 to 530 | 496.4 | 489.4 | 495.4 | met |
-| function: DC gain of the impulse response (dB) | -1 to 1 | -0.08 | 0.03 | -0.13 | met |
-| function_tt: gain of the fs/64 tone (dB) | -0.5 to 0.5 | -0.12 | | | met |
-| thd at -40 C (dBc) | at most -55 | -85.4 | -80.6 | -84.4 | met |
-| thd at 125 C (dBc) | at most -55 | -63.4 | -54.5 | -63.8 | missed at slow |
-| offset, sigma of 20 mismatch samples (mV) | at most 4 | 1.87 | | | met |
-| pm_int1_amplify (deg) | at least 55 | 65.6 | 59.4 | 64.3 | met |
-| pm_int1_reset (deg) | at least 55 | 75.5 | 77.6 | 72.7 | met |
-| pm_int2_amplify (deg) | at least 55 | 85.1 | 84.5 | 82.0 | met |
-| pm_int2_reset (deg) | at least 55 | 90.4 | 93.2 | 86.9 | met |
-| cm_pm_int1_amplify (deg) | at least 55 | 69.5 | 75.5 | 63.2 | met |
-| cm_pm_int1_reset (deg) | at least 55 | 66.3 | 70.3 | 60.3 | met |
-| cm_pm_int2_amplify (deg) | at least 55 | 65.7 | 70.4 | 59.9 | met |
-| cm_pm_int2_reset (deg) | at least 55 | 63.9 | 68.2 | 58.1 | met |
-| startup_cm, 1 us ramp (us) | at most 3 | 0.15 | 0.15 | 0.23 | met |
-| startup_cm, 10 us ramp (us) | at most 3 | 0.65 | 0 | 1.57 | met |
-| startup_bias, 1 us ramp (us) | at most 3 | 0.40 | 0.34 | 0.28 | met |
-| startup_bias, 10 us ramp (us) | at most 3 | 0 | 0 | 0 | met |
-| supply_current at 1.2 V, 27 C (mA) | at most 1.8 | 1.34 | | | met |
-| noise (uVrms) | at most 300 | | | | not built |
-| model_f3db (%) | at most 3 | | | | not built |
-| thd_stretch at tt (dBc) | at most -65 | -81.9 | | | met (stretch) |
-| sndr_stretch (dB) | at least 60 | | | | not built (stretch) |
+| row | limit | tt | slow | fast | view | status |
+|---|---|---|---|---|---|---|
+| f3db (kHz) | 470 to 530 | 502.0 | 494.6 | 501.8 | integrator 1 extracted | met |
+| function: DC gain of the impulse response (dB) | -1 to 1 | -0.24 | -0.12 | -0.31 | integrator 1 extracted | met |
+| function_tt: gain of the fs/64 tone (dB) | -0.5 to 0.5 | -0.30 |  |  | integrator 1 extracted | met |
+| thd at -40 C (dBc) | at most -55 | -87.1 | -74.8 | -86.1 | integrator 1 extracted | met |
+| thd at 125 C (dBc) | at most -55 | -69.9 | -65.9 | -73.6 | integrator 1 extracted | met |
+| pm_int1_amplify (deg) | at least 55 | 67.5 | 60.5 | 66.3 | integrator 1 extracted | met |
+| pm_int1_reset (deg) | at least 55 | 71.2 | 74.3 | 67.4 | integrator 1 extracted | met |
+| cm_pm_int1_amplify (deg) | at least 55 | 64.0 | 71.5 | 57.1 | integrator 1 extracted | met |
+| cm_pm_int1_reset (deg) | at least 55 | 62.3 | 67.3 | 55.3 | integrator 1 extracted | met |
+| pm_int2_amplify (deg) | at least 55 | 85.2 | 84.1 | 82.0 | integrator 2 schematic, integrator 1 extracted | met |
+| pm_int2_reset (deg) | at least 55 | 87.5 | 91.6 | 83.6 | integrator 2 schematic, integrator 1 extracted | met |
+| cm_pm_int2_amplify (deg) | at least 55 | 64.8 | 69.6 | 58.8 | integrator 2 schematic, integrator 1 extracted | met |
+| cm_pm_int2_reset (deg) | at least 55 | 63.0 | 67.6 | 56.5 | integrator 2 schematic, integrator 1 extracted | met |
+| pm_amplify, integrator 1 alone (deg) | at least 55 | 67.5 | 60.5 | 66.3 | extracted | met |
+| startup_cm, 1 us ramp (us) | at most 3 | 0.15 | 0.15 | 0.23 | integrator 1 extracted | met |
+| startup_cm, 10 us ramp (us) | at most 3 | 0.45 | 0.00 | 1.27 | integrator 1 extracted | met |
+| startup_bias, 1 us ramp (us) | at most 3 | 0.40 | 0.34 | 0.27 | integrator 1 extracted | met |
+| startup_bias, 10 us ramp (us) | at most 3 | 0.00 | 0.00 | 0.00 | integrator 1 extracted | met |
+| supply_current at 1.2 V, 27 C (mA) | at most 1.8 | 1.35 |  |  | integrator 1 extracted | met |
+| thd_stretch at tt (dBc) | at most -65 | -83.7 |  |  | integrator 1 extracted | met (stretch) |
+
+| offset, sigma of 20 mismatch samples (mV) | at most 4 | 1.95 | 1.95 | 1.84 | integrator 1 extracted | met |
+| noise (uVrms) | at most 300 | | | | model | not built |
+| model_f3db (%) | at most 3 | | | | model | not built |
+| sndr_stretch (dB) | at least 60 | | | | model | not built (stretch) |
 
 The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
-fast (ff, 1.32 V, 125 C, bcs). The thd row is also run at the other temperature end of each corner,
-and the offset row at tt with fixed-seed mismatch. That run ended SIGNOFF FAIL because the thd miss was not
-yet listed. A second run of the same design, with the miss listed in `signoff/pending`, ended
-SIGNOFF OPEN (01:25 UTC). Open rows remain, so hokfilt is not signed off.
+fast (ff, 1.32 V, 125 C, bcs). The thd row runs at both temperature ends of each corner, and the
+offset row with 20 fixed-seed mismatch samples at each corner. The project's own rows, from the same run, all hold: the clock
+generator's gap (1.28 to 1.66 ns), early phases, cinj fall and strobe lead (1.04 to 1.16 ns) at
+every corner, the settling error of integrator 1 (-0.35 to -0.01%) and integrator 2 (-0.10 to
+-0.01%) at every corner, the S1 hold loss at fast (at most 0.004% of CI1 and 0.019% of CI2, at
+1.08 V), and the recovery from both outputs at vdd at slow (0.40 and 0.25 us). Both planted circuit
+faults (ota2's Miller capacitors at a tenth, and clockgen's gap delays at minimum length) are
+caught.
+
+The run ended `SIGNOFF OPEN hokfilt (not signed off): 1 passed; open: spec`, with 27 of 29 rows
+met and the noise and model_f3db rows open because the model is not built yet. `make test` took
+74 minutes on 8 cores.
+
+The drawn core (`signoff run signoff/integrator1.toml`, same run) has zero DRC errors and matches
+its schematic in LVS. It measures 323.7 x 177.9 um (57,566 um2), of which the capacitor array
+takes 147.7 x 177.9 um. Its amplify loop alone (pm_amplify, extracted) has 60.5 to 67.5 degrees of
+phase margin over the three corners, and the planted layout fault (one CI1 unit on the wrong
+plates) fails LVS. That run ended SIGNOFF PASS.
+
+![integrator 1 drawn in Magic, rendered by layout/render.py](doc/integrator1_layout.png)
 
 Open items are listed, with their reasons, in `signoff/pending`.
 
-The plots below are generated by `python3 -m hokfilt.plot`, which `make` runs after the main job,
-from the schematic response and tone benches at tt. The response follows the ideal capacitor ratios
-to within the line width. The tone's largest harmonic is the third, at -82 dBc.
+The plots below are generated by `python3 -m hokfilt.plot`, which `make` runs after the main job.
+The committed ones were made by it from the response and tone runs at tt of the sign-off run above
+(integrator 1 extracted), which are the main job's benches at the main job's corner. The response
+follows the ideal capacitor ratios closely, with f3db 0.6% above them. THD of the tone is -83.7 dBc.
 
 ![frequency response at tt](doc/response_tt.png)
 
