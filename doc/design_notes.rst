@@ -327,8 +327,9 @@ Crossed corners
 `make crossed` runs the clock generator and the tone at the crossed corners of
 `signoff/crossed.toml`, each at its own temperature, and writes `results/crossed.csv`. Passives
 are typical unless the corner names them. The clock generator figures below come from single
-runs of its bench (schematic, 05:10 to 05:20 UTC), the tone from `make crossed` (schematic,
-05:42 UTC, before the layout was drawn). Every clock row holds at every corner.
+runs of its bench (schematic, 05:10 to 05:20 UTC). The tone comes from `make crossed`: at
+ss_low_hot and ff_low_hot on the schematic (05:42 UTC, before the layout was drawn), at the other
+corners with integrator 1 extracted (08:30 to 09:20 UTC). Every clock row holds at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -344,25 +345,25 @@ runs of its bench (schematic, 05:10 to 05:20 UTC), the tone from `make crossed` 
      - 2.19
      - 1.65
      - 1.70
-     - -65.2
+     - -65.2 (schematic)
    * - ff_low_hot
      - ff, 1.08 V, 125 C, bcs
      - 1.62
      - 1.33
      - 1.29
-     - -57.5
+     - -57.5 (schematic)
    * - sf_low_cold
      - sf, 1.08 V, -40 C
      - 1.40
      - 1.05
      - 1.16
-     - not run
+     - -73.4 (extracted)
    * - sf_low_hot
      - sf, 1.08 V, 125 C
      - 1.86
      - 1.48
      - 1.51
-     - not run
+     - -62.2 (extracted)
    * - sf_high_cold
      - sf, 1.32 V, -40 C
      - 1.02
@@ -380,13 +381,13 @@ runs of its bench (schematic, 05:10 to 05:20 UTC), the tone from `make crossed` 
      - 1.41
      - 1.03
      - 1.08
-     - not run
+     - -81.3 (extracted)
    * - fs_low_hot
      - fs, 1.08 V, 125 C
      - 1.89
      - 1.48
      - 1.43
-     - not run
+     - -61.4 (extracted)
    * - fs_high_cold
      - fs, 1.32 V, -40 C
      - 1.01
@@ -404,20 +405,20 @@ runs of its bench (schematic, 05:10 to 05:20 UTC), the tone from `make crossed` 
      - 1.63
      - 1.16
      - 1.32
-     - not run
+     - -71.5 (extracted)
    * - ff_wcs_passives
      - ff, 1.32 V, 125 C, wcs
      - 1.30
      - 1.07
      - 1.02
-     - not run
+     - -76.6 (extracted)
 
 The tone at ff, 1.08 V, 125 C meets the -55 dBc row by only 2.5 dB. Its third harmonic is -58 dBc
 and its fifth -74.5 dBc, with the output common mode on target (0.421 V) and the swing between
 0.226 V and 0.617 V, so the output stage compresses symmetrically at the low supply, where the
-hot, fast bias lines carry about 1.6 times their nominal current. The ten other tone runs were
-started on the drawn core and stopped twice: once at the 30-minute limit of a run, and once to
-leave the cores to the sign-off run. They are still to be run.
+hot, fast bias lines carry about 1.6 times their nominal current. The other hot corners at 1.08 V
+follow (sf -62.2 dBc, fs -61.4 dBc, ss -65.2 dBc). The four corners at 1.32 V with sf and fs
+devices are still to be run on the drawn core.
 
 Input common-mode range
 -----------------------
@@ -425,8 +426,8 @@ Input common-mode range
 `make incm` runs the tone with the input common mode 0.1 V above and below 0.5 VDD, at tt, at
 slow and cold for the high end (pair headroom) and at fast and hot for the low end (plate
 leakage), and writes `results/incm.csv`. At tt on the schematic (05:42 UTC) THD is -83.1 dBc at
-+0.1 V and -82.6 dBc at -0.1 V. The slow and fast ends were stopped with the crossed corners and
-are still to be run.
++0.1 V and -82.6 dBc at -0.1 V. With integrator 1 extracted (08:51 UTC) it is -77.8 dBc at slow,
+-40 C and +0.1 V, and -73.8 dBc at fast, 125 C and -0.1 V. The row holds over the whole range.
 
 Mismatch at tt
 --------------
