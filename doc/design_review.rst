@@ -155,7 +155,7 @@ the model.
      - Cinj1 is 2.2 units, drawn as two 1.1-unit squares a side.
      - summing-node level printed by the stability bench; area of the drawn core; the tone at the
        ends of the input common-mode range (make incm)
-     - Cinj1 is 2.2 units (0.554 pF a side in the kit's model). The drawn core passes LVS with it. THD at tt with the input common mode 0.1 V high and low is -83.1 and -82.6 dBc (make incm, schematic). The slow and fast ends of make incm are still to be run.
+     - Cinj1 is 2.2 units (0.554 pF a side in the kit's model). The drawn core passes LVS with it. THD with the input common mode 0.1 V high and low is -83.1 and -82.6 dBc at tt (make incm, schematic), -77.8 dBc at slow, -40 C, +0.1 V and -73.8 dBc at fast, 125 C, -0.1 V (make incm, integrator 1 extracted), met.
    * - R16
      - Output sampling instant defined two ways
      - Read at the fall of phi2e, the output would be taken after integrator 1's reset network
