@@ -47,16 +47,25 @@ signoff: netlist layout
 	@grep -v '^\s*#' signoff/pending
 
 # crossed corners, run once outside CI: the clock generator and the tone at each corner's own
-# temperature, CROSSED_JOBS at a time; a corner whose folder holds figures is not run again, and
-# failures are kept in the results file too
-crossed: netlist
+# temperature, CROSSED_JOBS at a time (CROSSED_ONLY names a subset); a corner whose folder holds
+# figures is not run again, rows of corners not run here are kept from the results file, and
+# failures are kept in it too
+CROSSED_ONLY ?=
+crossed: netlist layout
 	@mkdir -p build/crossed results
-	awk -F' = ' '/^name/ {name = $$2} /^temp/ {print name, $$2}' signoff/crossed.toml | tr -d '"' | \
+	awk -F' = ' -v only=" $(CROSSED_ONLY) " '/^name/ {name = $$2; gsub(/"/, "", name)} \
+	  /^temp/ && (only == "  " || index(only, " " name " ")) {print name, $$2}' signoff/crossed.toml | \
 	xargs -P $(CROSSED_JOBS) -n 2 sh -c 'test -s build/crossed/$$0/spec/values.csv || { \
 	  signoff sim -j 1 signoff/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
 	  --out build/crossed/$$0 > build/crossed/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/crossed/$$0.log; }'
-	{ echo "row,where,value,unit,netlist"; for file in build/crossed/*/spec/values.csv; do tail -n +2 $$file; done; } > results/crossed.csv
-	cat build/crossed/*.log | grep -E '^row|exited' > results/crossed.log
+	ran=$$(ls build/crossed/*.log 2>/dev/null | sed 's|.*/||; s|\.log$$||' | paste -sd'|'); ran=$${ran:-none}; \
+	{ echo "row,where,value,unit,netlist"; \
+	  tail -n +2 results/crossed.csv 2>/dev/null | grep -vE ",($$ran) "; \
+	  for file in build/crossed/*/spec/values.csv; do tail -n +2 $$file; done; } > build/crossed.csv; \
+	{ grep -vE " at ($$ran) |^($$ran):" results/crossed.log 2>/dev/null; \
+	  cat build/crossed/*.log | grep -E '^row|exited'; } > build/crossed.txt
+	mv build/crossed.csv results/crossed.csv
+	mv build/crossed.txt results/crossed.log
 
 # the tone at both ends of the input common-mode range, each end at the corner and temperature
 # where it hurts most: high at slow and cold (pair headroom), low at fast and hot (plate leakage);

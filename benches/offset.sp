@@ -23,7 +23,7 @@ set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-tran 5n 2.55u
+tran 5n 1.45u
 wrdata offset.txt v(sample) v(outp) v(outn)
 .endc
 .end

@@ -312,6 +312,33 @@ target, and the sign-off run was estimated at about 750 CPU-minutes. These chang
 
 The long benches also get 60 minutes a run.
 
+Offset and tone records longer than their figures need
+------------------------------------------------------
+
+The sign-off run of 07:32 UTC took 74.4 minutes against the 45-minute CI target; its offset runs
+(60 of 2.55 us) and tone runs (7 of 16.05 us) were 380 of its 515 CPU-minutes. Most of each
+cycle's 550 time points fall within 5 ns of the two clock edges (median step 19 ps), and KLU in
+place of Sparse gave the same time (4.7 CPU-minutes an offset run, tt, two samples), so the steps
+of the edges and not the matrix set the cost; trtol 10 saved 6%. The records were too long
+instead:
+
+* Offset: the sampled output settles as the biquad does, y[n] - y_end = a1 (y[n-1] - y_end) +
+  a2 (y[n-2] - y_end), poles 0.78 +- 0.18j. The old figure, the mean of the last five of 25
+  samples, still held 0.5% of the overshoot's tail (1.558 mV against a settled 1.550 mV at tt,
+  sample 1). The figure is now the settled value of that recursion, fitted by least squares to
+  samples 4 to 14 of a 1.45 us run: 1.549 and 0.884 mV at tt, samples 1 and 2, against 1.550 and
+  0.884 mV from the same fit to the whole 2.55 us run, at 59% of the CPU time (`signoff sim
+  offset --corner tt --samples 2`, integrator 1 extracted).
+* Tone: a coherent record of one whole period (64 samples, bin 1) holds the same harmonics as
+  two periods, but a slow part of the start still decays after 32 cycles. In one 16.05 us run at
+  tt and 125 C (integrator 1 extracted), the 64-sample window that starts at sample 24 gives
+  -65.8 dBc, at 32 -69.6, at 40 -69.96, at 48 and later -70.08 to -70.09 dBc; the old 128-sample
+  record from sample 32 gave -69.86 dBc. The tone now runs 11.25 us and takes the last 64 of
+  112 samples, after 48 settling cycles, at 70% of the CPU time. The gain of the tone is the same
+  to 0.001 dB.
+
+Figures of `make crossed` and `make incm` before this change come from the 128-sample record.
+
 DC gain of the extracted core
 -----------------------------
 
@@ -328,8 +355,12 @@ Crossed corners
 `signoff/crossed.toml`, each at its own temperature, and writes `results/crossed.csv`. Passives
 are typical unless the corner names them. The clock generator figures below come from single
 runs of its bench (schematic, 05:10 to 05:20 UTC). The tone comes from `make crossed`: at
-ss_low_hot and ff_low_hot on the schematic (05:42 UTC, before the layout was drawn), at the other
-corners with integrator 1 extracted (08:30 to 09:20 UTC). Every clock row holds at every corner.
+ss_low_hot and ff_low_hot on the schematic (05:42 UTC, before the layout was drawn), at six other
+corners with integrator 1 extracted (08:30 to 09:20 UTC), and at the four corners at 1.32 V with sf
+and fs devices with integrator 1 extracted in a later run (2026-12-20, 12:37 to 13:10 UTC,
+`make crossed CROSSED_ONLY=...`, four at a time). Every clock row holds at every corner, and so
+does the thd row. The supply current passes 1.8 mA at the hot corners with fast devices or 1.32 V
+(1.80 to 1.94 mA); the specification gives that row at 1.2 V and 27 C alone, where it is 1.35 mA.
 
 .. list-table::
    :header-rows: 1
@@ -369,13 +400,13 @@ corners with integrator 1 extracted (08:30 to 09:20 UTC). Every clock row holds 
      - 1.02
      - 0.79
      - 0.81
-     - not run
+     - -87.5 (extracted)
    * - sf_high_hot
      - sf, 1.32 V, 125 C
      - 1.44
      - 1.16
      - 1.15
-     - not run
+     - -76.3 (extracted)
    * - fs_low_cold
      - fs, 1.08 V, -40 C
      - 1.41
@@ -393,13 +424,13 @@ corners with integrator 1 extracted (08:30 to 09:20 UTC). Every clock row holds 
      - 1.01
      - 0.76
      - 0.75
-     - not run
+     - -87.4 (extracted)
    * - fs_high_hot
      - fs, 1.32 V, 125 C
      - 1.45
      - 1.15
      - 1.08
-     - not run
+     - -76.2 (extracted)
    * - ss_bcs_passives
      - ss, 1.08 V, -40 C, bcs
      - 1.63
@@ -417,8 +448,9 @@ The tone at ff, 1.08 V, 125 C meets the -55 dBc row by only 2.5 dB. Its third ha
 and its fifth -74.5 dBc, with the output common mode on target (0.421 V) and the swing between
 0.226 V and 0.617 V, so the output stage compresses symmetrically at the low supply, where the
 hot, fast bias lines carry about 1.6 times their nominal current. The other hot corners at 1.08 V
-follow (sf -62.2 dBc, fs -61.4 dBc, ss -65.2 dBc). The four corners at 1.32 V with sf and fs
-devices are still to be run on the drawn core.
+follow (sf -62.2 dBc, fs -61.4 dBc, ss -65.2 dBc). At 1.32 V the sf and fs corners give -87.4
+and -87.5 dBc cold and -76.2 and -76.3 dBc hot. Nothing stopped working at a crossed corner, and
+no crossed case needed an own row.
 
 Input common-mode range
 -----------------------

@@ -124,6 +124,26 @@ def impulse_f3db(impulse, rate):
     return f3db, 20 * np.log10(dc)
 
 
+def settled_value(samples, resolution=1e-6):
+    """Final value of a record that settles as a second-order system.
+
+    The samples obey y[n] - y_end = a1 (y[n-1] - y_end) + a2 (y[n-2] - y_end), so that
+    y[n] = c + a1 y[n-1] + a2 y[n-2] with y_end = c / (1 - a1 - a2). A record whose last four
+    samples lie within the resolution is settled already and gives their mean.
+    """
+    y = np.asarray(samples, dtype=float)
+    if y.ndim != 1 or y.size < 8:
+        raise MeasurementError("a settled value needs at least 8 samples")
+    if np.ptp(y[-4:]) < resolution:
+        return float(y[-4:].mean())
+    design = np.column_stack([np.ones(y.size - 2), y[1:-1], y[:-2]])
+    (c, a1, a2), *_ = np.linalg.lstsq(design, y[2:], rcond=None)
+    poles = np.roots([1.0, -a1, -a2])
+    if np.max(np.abs(poles)) >= 0.98:
+        raise MeasurementError(f"the record does not decay (poles {poles[0]:.3f}, {poles[1]:.3f})")
+    return float(c / (1.0 - a1 - a2))
+
+
 def settle_time(instants, values, target, tolerance, start):
     """Time after start until values stay within tolerance of target; zero when already there."""
     instants = np.asarray(instants, dtype=float)

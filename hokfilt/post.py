@@ -9,9 +9,11 @@ import numpy as np
 from . import measure
 
 CLOCK_HZ = 10e6
-TONE_BIN = 2
-RECORD = 128
+TONE_BIN = 1
+RECORD = 64
+SETTLE = 48
 IMPULSE_CYCLES = 80
+OFFSET_RECORD = 11
 CM_TOLERANCE = 0.020
 CM_RATIO = 0.375
 
@@ -50,11 +52,11 @@ def response(folder, vdd):
 
 
 def thd(folder, vdd):
-    """THD and gain of the fs/64 tone over the last 128 samples."""
+    """THD and gain of the fs/64 tone over its last whole period of 64 samples."""
     table = measure.read_table(folder / "thd.txt", ["time", "v(sample)", "v(outp)", "v(outn)", "v(sigp)", "v(sign)"])
     instants = strobes(table, vdd)
-    if instants.size < RECORD + 32:
-        raise measure.MeasurementError(f"{instants.size} samples, {RECORD + 32} needed")
+    if instants.size < SETTLE + RECORD:
+        raise measure.MeasurementError(f"{instants.size} samples, {SETTLE + RECORD} needed")
     record = instants[-RECORD:]
     outputs = differential(table, record, "v(outp)", "v(outn)")
     inputs = differential(table, record, "v(sigp)", "v(sign)")
@@ -63,13 +65,13 @@ def thd(folder, vdd):
 
 
 def offset(folder, vdd):
-    """Differential output with no input, averaged over the last five samples."""
+    """Differential output with no input, settled value of the samples after the third."""
     table = measure.read_table(folder / "offset.txt", ["time", "v(sample)", "v(outp)", "v(outn)"])
     instants = strobes(table, vdd)
-    if instants.size < 20:
-        raise measure.MeasurementError(f"{instants.size} samples, 20 needed")
-    outputs = differential(table, instants[-5:], "v(outp)", "v(outn)")
-    return {"offset_mv": 1e3 * outputs.mean()}
+    if instants.size < OFFSET_RECORD + 3:
+        raise measure.MeasurementError(f"{instants.size} samples, {OFFSET_RECORD + 3} needed")
+    outputs = differential(table, instants[3:], "v(outp)", "v(outn)")
+    return {"offset_mv": 1e3 * measure.settled_value(outputs)}
 
 
 def startup(folder, vdd):

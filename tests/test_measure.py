@@ -190,6 +190,28 @@ def test_thd_script_on_a_known_tone(tmp_path):
     assert figures["gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
 
 
+def test_settled_value_of_a_butterworth_step():
+    b, a = signal.butter(2, 500e3, fs=RATE)
+    record = 0.7e-3 + signal.lfilter(b, a, np.full(14, 0.9e-3))
+    assert measure.settled_value(record[3:]) == pytest.approx(1.6e-3, abs=1e-9)
+
+
+def test_settled_value_of_a_settled_record_is_its_mean():
+    assert measure.settled_value(np.full(11, -2.1e-3)) == pytest.approx(-2.1e-3, abs=1e-12)
+
+
+def test_settled_value_refuses_a_record_that_does_not_decay():
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_value(1e-3 * np.cos(0.3 * np.arange(12)))
+
+
+def test_offset_script_extrapolates_a_settling_record(tmp_path):
+    b, a = signal.butter(2, 500e3, fs=RATE)
+    outputs = 0.8e-3 + signal.lfilter(b, a, np.full(14, 0.6e-3))
+    write_wrdata(tmp_path / "offset.txt", strobe_waveforms(outputs, np.zeros(14)))
+    assert post.offset(tmp_path, 1.2)["offset_mv"] == pytest.approx(1.4, abs=1e-4)
+
+
 def test_offset_script_keeps_its_sign(tmp_path):
     outputs = np.full(30, -0.0021)
     write_wrdata(tmp_path / "offset.txt", strobe_waveforms(outputs, np.zeros(30)))
