@@ -26,11 +26,11 @@ set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-tran 5n 11.25u
+tran 5n 16.05u
 wrdata thd.txt v(sample) v(outp) v(outn) v(sigp) v(sign)
 
-* the last 64 whole cycles, after 48 settling ones
-meas tran supply avg i(vdd) from=4.85u to=11.25u
+* 128 whole cycles after the 32 settling ones
+meas tran supply avg i(vdd) from=3.25u to=16.05u
 let idd = -1000*supply
 echo "idd_ma = $&idd"
 .endc

@@ -328,16 +328,23 @@ instead:
   sample 1). The figure is now the settled value of that recursion, fitted by least squares to
   samples 4 to 14 of a 1.45 us run: 1.549 and 0.884 mV at tt, samples 1 and 2, against 1.550 and
   0.884 mV from the same fit to the whole 2.55 us run, at 59% of the CPU time (`signoff sim
-  offset --corner tt --samples 2`, integrator 1 extracted).
+  offset --corner tt --samples 2`, integrator 1 extracted). At fast the fitted poles of three
+  samples are 0.777 to 0.779 +- 0.174j with residuals under 0.2 uV. The plan's bench list gives
+  the offset run 25 cycles; the shorter run with the fit is recorded under R5 of the review table.
 * Tone: a coherent record of one whole period (64 samples, bin 1) holds the same harmonics as
   two periods, but a slow part of the start still decays after 32 cycles. In one 16.05 us run at
   tt and 125 C (integrator 1 extracted), the 64-sample window that starts at sample 24 gives
-  -65.8 dBc, at 32 -69.6, at 40 -69.96, at 48 and later -70.08 to -70.09 dBc; the old 128-sample
-  record from sample 32 gave -69.86 dBc. The tone now runs 11.25 us and takes the last 64 of
-  112 samples, after 48 settling cycles, at 70% of the CPU time. The gain of the tone is the same
-  to 0.001 dB.
+  -65.8 dBc, at 32 -69.6, at 40 -69.96, at 48 and later -70.08 to -70.09 dBc; the record of the
+  row, 128 samples from sample 32, gives -69.86 dBc. A 64-sample record after 48 settling cycles
+  (11.25 us, 70% of the CPU time) ran in the clean-clone CI of 13:44 UTC on 2026-12-20. It was
+  then returned to 128 samples after 32 settling cycles, because the specification fixes the
+  record of the THD row (Binding rows); the figure of the row is 0.2 dB above the settled one at
+  tt, 125 C, on the safe side.
 
-Figures of `make crossed` and `make incm` before this change come from the 128-sample record.
+The clean-clone CI of 13:44 UTC with both changes took 72.7 minutes (514 CPU-minutes: offset 180,
+thd 164, startup 105, response 58). On this machine the unchanged benches ran 33 to 53% longer
+than in the sign-off run of 07:32 UTC (startup 105 against 79 CPU-minutes, response 58 against
+38), so the saving did not show in the wall time.
 
 DC gain of the extracted core
 -----------------------------

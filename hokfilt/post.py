@@ -9,9 +9,9 @@ import numpy as np
 from . import measure
 
 CLOCK_HZ = 10e6
-TONE_BIN = 1
-RECORD = 64
-SETTLE = 48
+TONE_BIN = 2
+RECORD = 128
+SETTLE = 32
 IMPULSE_CYCLES = 80
 OFFSET_RECORD = 11
 CM_TOLERANCE = 0.020
@@ -52,7 +52,7 @@ def response(folder, vdd):
 
 
 def thd(folder, vdd):
-    """THD and gain of the fs/64 tone over its last whole period of 64 samples."""
+    """THD and gain of the fs/64 tone over the last 128 samples (two periods), after 32 settling cycles."""
     table = measure.read_table(folder / "thd.txt", ["time", "v(sample)", "v(outp)", "v(outn)", "v(sigp)", "v(sign)"])
     instants = strobes(table, vdd)
     if instants.size < SETTLE + RECORD:
