@@ -344,7 +344,10 @@ instead:
 The clean-clone CI of 13:44 UTC with both changes took 72.7 minutes (514 CPU-minutes: offset 180,
 thd 164, startup 105, response 58). On this machine the unchanged benches ran 33 to 53% longer
 than in the sign-off run of 07:32 UTC (startup 105 against 79 CPU-minutes, response 58 against
-38), so the saving did not show in the wall time.
+38), so the saving did not show in the wall time. With the tone record returned, the clean-clone
+CI of 15:00 UTC took 79.3 minutes (548 CPU-minutes), with the same figures as the run of 07:32 UTC
+except the offset sigma, now 1.953, 1.949 and 1.838 mV at tt, slow and fast (was 1.95, 1.95 and
+1.84 mV). The CI time stays a recorded miss.
 
 DC gain of the extracted core
 -----------------------------
