@@ -347,7 +347,16 @@ than in the sign-off run of 07:32 UTC (startup 105 against 79 CPU-minutes, respo
 38), so the saving did not show in the wall time. With the tone record returned, the clean-clone
 CI of 15:00 UTC took 79.3 minutes (548 CPU-minutes), with the same figures as the run of 07:32 UTC
 except the offset sigma, now 1.953, 1.949 and 1.838 mV at tt, slow and fast (was 1.95, 1.95 and
-1.84 mV). The CI time stays a recorded miss.
+1.84 mV). The CI time stays a recorded miss after three attempts against the 45-minute budget
+(each `make test` on a clean clone, 8 cores):
+
+1. ota1's loads redrawn with 8 um fingers, 203 extracted transistors down to 134 (sign-off run
+   of 07:32 UTC: 74.4 minutes, 515 CPU-minutes). Kept.
+2. trtol 20 and reltol 3e-4 (run of 06:42 UTC: three runs stopped with 'timestep too small',
+   no figure). Reverted.
+3. Shorter offset and tone records (run of 13:44 UTC: 72.7 minutes, 514 CPU-minutes, the best
+   figure). The offset record was kept, the tone record returned to the specification's (run of
+   15:00 UTC: 79.3 minutes, 548 CPU-minutes).
 
 DC gain of the extracted core
 -----------------------------
