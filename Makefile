@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 
-.PHONY: all deps netlist layout main test pytest signoff crossed incm mismatch clean FORCE
+.PHONY: all deps netlist layout main plots test pytest signoff crossed incm mismatch spectra thd-mismatch clean FORCE
 
 all: main
 
@@ -28,12 +28,21 @@ deps:
 
 main: deps netlist
 	$(MAKE) -j2 build/main/response.log build/main/thd.log
-	$(PYTHON) -m hokfilt.plot --runs build/main
+	$(PYTHON) -m hokfilt.plot --runs build/main --out build/main
 
 # the main job's runs at the typical corner, each in its own folder
 build/main/%.log: FORCE
 	@mkdir -p $(@D)
 	signoff sim signoff/hokfilt.toml $* --corner tt --out build/main/$* > $@ 2>&1; status=$$?; cat $@; exit $$status
+
+# the datasheet's plots in doc/: the main job's runs, and the model, noise and start-up benches at tt
+plots: main layout
+	$(MAKE) -j3 build/plots/model.log build/plots/noise.log build/plots/startup.log
+	$(PYTHON) -m hokfilt.plot --runs build/main --more build/plots
+
+build/plots/%.log: FORCE
+	@mkdir -p $(@D)
+	signoff sim -j 2 signoff/hokfilt.toml $* --corner tt --out build/plots/$* > $@ 2>&1; status=$$?; cat $@; exit $$status
 
 test: deps netlist pytest signoff
 
@@ -86,6 +95,25 @@ mismatch: netlist
 	  echo "signoff sim exited $$?" >> build/mismatch.log
 	cp build/mismatch/spec/values.csv results/mismatch.csv
 	grep -E '^row|exited' build/mismatch.log > results/mismatch.log
+
+# long model spectra at tt: 100 fixed-seed mismatch draws of the OTA transfers and noise, no
+# settling errors or reset residues (those need the step run)
+LONG_JOBS ?= 4
+spectra: netlist layout
+	@mkdir -p build/spectra results
+	signoff sim -j $(LONG_JOBS) signoff/spectra.toml spectrum --corner tt --samples 100 --out build/spectra \
+	  > build/spectra.log 2>&1 || echo "signoff sim exited $$?" >> build/spectra.log
+	cp build/spectra/spec/values.csv results/spectra.csv
+	grep -E '^spectrum|^row|exited' build/spectra.log > results/spectra.log
+
+# the tone at 125 C on the extracted core with fixed-seed mismatch, tt
+THD_SAMPLES ?= 6
+thd-mismatch: netlist layout
+	@mkdir -p build/thd_mismatch results
+	signoff sim -j $(LONG_JOBS) signoff/hokfilt.toml thd --corner tt --at temp=125 --samples $(THD_SAMPLES) \
+	  --out build/thd_mismatch > build/thd_mismatch.log 2>&1 || echo "signoff sim exited $$?" >> build/thd_mismatch.log
+	cp build/thd_mismatch/spec/values.csv results/thd_mismatch.csv
+	grep -E '^thd|^row|exited' build/thd_mismatch.log > results/thd_mismatch.log
 
 clean:
 	rm -rf build

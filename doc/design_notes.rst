@@ -489,3 +489,72 @@ with three at each ramp, and wrote `results/mismatch.csv`. Every loop holds: the
 margins are 67.0 to 75.3 degrees for integrator 1 amplify, 70.1 to 71.3 reset, 84.5 to 96.5 and
 86.3 to 88.1 for integrator 2, and the lowest common-mode margin (integrator 2 in reset) is 61.5 to
 63.8 degrees. The output common mode settles within 0.55 us and the bias within 0.42 us.
+
+Outputs of the noise runs left unloaded
+---------------------------------------
+
+The first noise estimate read 468 uVrms at tt, 125 C (noise bench, integrator 1 extracted,
+17:52 UTC). The bench held each integrator alone, and neither output carried the capacitor of the
+stage that it drives (C21 after integrator 1, C12 after integrator 2), so each OTA's noise
+bandwidth was too wide. With those capacitors on the outputs, their far plates at the reset
+level, the estimate is 416 uVrms (18:03 UTC).
+
+Points of the OTA transfer sweep on another solution
+----------------------------------------------------
+
+The DC sweep of each amplifying OTA, run from -4 mV to 4 mV at the summing-node level of the step
+run, had isolated points 0.4 to 0.6 V off the curve (model bench at tt, 18:02 UTC), and the model
+stopped because the transfer was not monotonic. A point that runs out of DC iterations falls back
+to a transient operating point, which can land on another solution of the held circuit, and the
+first point of the sweep started from an operating point far from it. With mismatch the pair's
+offset put most of a fixed sweep in saturation, where each point took many iterations (about
+5 minutes a sample for `make spectra` under load). The transfer deck now balances each pair for
+its operating point with a servo source that feeds the output back to the summing nodes, removes
+the servo, and sweeps 5 mV each way from the balance, so that every point starts from its
+neighbour's solution. itl2 is raised to 500 as well. With 3 mV each way the OTA at slow, 125 C
+did not reach 0.6 V of differential output, so the sweep now spans 5 mV and the fit covers 0.5 V,
+which holds the 0.4 V peak of a full-scale output with room to spare. A mismatch sample takes about 2 minutes, and the
+noise estimate at tt is unchanged (416.3 uVrms).
+
+Impulse too close to the solved start
+-------------------------------------
+
+The model bench's first impulse run put the pulse over the 5th input sample to save time, and the
+transistors read 492.3 kHz where the response bench reads 502.0 kHz at tt. The offset of the solved
+start was still settling under the pulse, and the three samples before it gave a wrong baseline.
+The pulse now falls over the 11th sample, as in the response bench, with 40 cycles after it:
+the response bench's own run, cut to 40 cycles, gives 502.1 kHz against 502.0 kHz for 80.
+
+Output noise above the specification
+------------------------------------
+
+The noise estimate is 416, 397 and 441 uVrms at tt, slow and fast, all at 125 C, against the
+specification's 300 uVrms (noise bench, integrator 1 extracted, from 19:26 UTC). The plan budgeted
+150 uVrms for integrator 1's OTA and 120 uVrms for the integrator 2 path. At tt the shares at the
+output are integrator 2's amplify phase 250 uVrms (its OTA's noise reaches the ADC directly),
+integrator 1's amplify phase 187, the two reset outputs 140 each, the two reset summing nodes 125
+and 136, and C11's kT/C 49 uVrms. Each OTA's sampled noise is spread over its devices: at tt,
+125 C the input pair gives about a fifth of it, the Miller nulling resistors about a sixth, and
+the second stage, the CMFB-controlled loads and the bleed devices most of the rest, so the OTA's
+noise is about five times that of its pair alone. The noise bandwidth is set by the pair's
+transconductance over the Miller capacitor, so the sampled noise goes as kT over that capacitor
+times that factor.
+
+Three attempts were made on copies of both OTA schematics, each judged by the noise bench and the
+stability bench at tt, 125 C with every cell from its schematic (baseline 416.4 uVrms):
+
+#. Miller capacitors doubled in area (43.1 um squares) and nulling resistors halved (3.35 um),
+   which keeps the zero: 325.4 uVrms. The amplify crossovers fell from 39 and 45 MHz to 21 and
+   22 MHz, and integrator 2's step error at tt rose to -0.58% (settling bench, same copy), which
+   leaves no room for the slow corner. Not adopted.
+#. The first attempt with the first-stage loads at half width (CMFB-controlled loads 5.5 um, bleed
+   devices 4 um), to lower their transconductance at the same current: the OTA no longer reached
+   0.6 V of differential output in the DC sweep, so no estimate came out. Not adopted.
+#. The first attempt with the tail, the input pair and the CMFB-controlled loads doubled (256,
+   160 and 22 um), which restores the crossovers (36 and 40 MHz): 317.8 uVrms, but the
+   common-mode margins fell to 35 to 43 degrees against the 55-degree rows. Not adopted.
+
+The row stays open in signoff/pending with the design's figures. The attempts point to a lower-noise
+OTA: twice the Miller capacitance and twice the first-stage current with the common-mode loop
+compensated again, and integrator 1's OTA drawn anew, or larger capacitors throughout. Either
+changes the plan's budgets and goes through the design review first.

@@ -27,7 +27,7 @@ the model.
        8 ns, linear error measured per corner.
      - settle_int1 and settle_int2 rows at every corner; f3db and function rows at every corner;
        model_f3db row
-     - settle_int1 -0.01%, -0.35%, -0.01% and settle_int2 -0.01%, -0.10%, -0.02% at tt, slow and fast (sign-off runs of 07:32 and 15:00 UTC, integrator 1 extracted), met. The first design's -7.2% for integrator 2 at slow was its error against the one-cycle change of its sample, not against the sample (design notes). f3db 502.0, 494.6 and 501.8 kHz, met.
+     - settle_int1 -0.01%, -0.35%, -0.01% and settle_int2 -0.01%, -0.10%, -0.02% at tt, slow and fast (sign-off runs of 07:32 and 15:00 UTC, integrator 1 extracted), met. The first design's -7.2% for integrator 2 at slow was its error against the one-cycle change of its sample, not against the sample (design notes). f3db 502.0, 494.6 and 501.8 kHz, met. The model, given each integrator's settling error from the settling bench's step, agrees with the transistors' -3 dB frequency within -0.96, -0.38 and -1.03% (model_f3db, model bench runs from 19:26 UTC), met.
    * - R2
      - S1 hold-switch leakage at 125 C
      - In the hold S1 has its gate at 0 and its source near 0 V, so it conducts in subthreshold.
@@ -179,6 +179,19 @@ the model.
      - Outputs are taken at the fall of sample in every bench and measurement.
      - response and thd benches, which sample at the fall of sample; the measurement tests
      - Every bench and the measurement code take the output and the input at the fall of sample; the measurement tests pass (pytest, same CI run).
+   * - R17
+     - OTA noise budget understated
+     - Found by the noise estimate once the model was built, not in the first review. Each OTA's
+       sampled noise is about five times that of its input pair (nulling resistors, second stage,
+       CMFB loads and bleed devices), and integrator 2's reaches the ADC unfiltered: 416 uVrms at
+       tt, 125 C against 300.
+     - major
+     - None adopted yet. Three attempts on the OTAs (Miller capacitance doubled; first-stage loads
+       narrowed; Miller capacitance and first-stage current doubled) reached 318 uVrms at best,
+       each losing settling, swing or common-mode margin. A lower-noise OTA changes the plan's
+       budgets and comes back to this review.
+     - noise row at every corner (125 C); the planted fault ota2_pair_quarter
+     - 416, 397 and 441 uVrms at tt, slow and fast (model estimate from .noise and kT/C, noise bench runs from 19:26 UTC, integrator 1 extracted), missed; listed in signoff/pending with the three attempts (design notes).
 
 Not reviewed: CMFB loop stability in detail, the clock generator's delays over corners, the
 beta multiplier's start-up circuit, 1/f noise, and MIM mismatch.

@@ -73,15 +73,31 @@ def _power_spectrum(samples):
     return np.abs(spectrum) ** 2
 
 
-def thd_dbc(samples, tone_bin):
-    """Total harmonic distortion of a coherently sampled tone, in dB below the tone."""
+def _tone_spectrum(samples, tone_bin):
     power = _power_spectrum(samples)
     if not 0 < tone_bin < len(samples) / 2:
         raise MeasurementError(f"tone bin {tone_bin} outside the spectrum")
     if power[tone_bin] <= 0:
         raise MeasurementError("no tone in the samples")
+    return power
+
+
+def thd_dbc(samples, tone_bin):
+    """Total harmonic distortion of a coherently sampled tone, in dB below the tone."""
+    power = _tone_spectrum(samples, tone_bin)
     distortion = sum(power[k] for k in harmonic_bins(len(samples), tone_bin))
     return 10 * np.log10(max(distortion, 1e-30) / power[tone_bin])
+
+
+def sndr_db(samples, tone_bin):
+    """Tone power against the power of every other bin but DC, for a coherently sampled tone."""
+    power = _tone_spectrum(samples, tone_bin)
+    weights = np.ones(power.size)
+    weights[0] = 0.0
+    if len(samples) % 2 == 0:
+        weights[-1] = 0.5
+    rest = np.sum(weights * power) - power[tone_bin]
+    return 10 * np.log10(power[tone_bin] / max(rest, 1e-30))
 
 
 def tone_gain_db(inputs, outputs, tone_bin):

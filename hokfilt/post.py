@@ -31,7 +31,7 @@ def differential(table, instants, plus, minus):
             - measure.sample(table["time"], table[minus], instants))
 
 
-def response(folder, vdd):
+def response(folder, vdd, cycles=IMPULSE_CYCLES):
     """-3 dB frequency and DC gain from the sampled impulse response."""
     table = measure.read_table(folder / "response.txt", ["time", "v(sample)", "v(outp)", "v(outn)", "v(sigp)", "v(sign)"])
     instants = strobes(table, vdd)
@@ -42,11 +42,11 @@ def response(folder, vdd):
     if pulse.size != 1:
         raise measure.MeasurementError(f"expected one sampled input pulse, found {pulse.size}")
     start = pulse[0]
-    if start < 3 or start + IMPULSE_CYCLES > outputs.size:
+    if start < 3 or start + cycles > outputs.size:
         raise measure.MeasurementError("the impulse leaves too few samples before or after it")
 
     baseline = outputs[start - 3:start + 1].mean()
-    impulse = (outputs[start:start + IMPULSE_CYCLES] - baseline) / inputs[start]
+    impulse = (outputs[start:start + cycles] - baseline) / inputs[start]
     f3db, dc_gain = measure.impulse_f3db(impulse, CLOCK_HZ)
     return {"f3db_khz": f3db / 1e3, "dc_gain_db": dc_gain}
 
