@@ -324,7 +324,10 @@ and noise benches at each corner on 2026-12-20 from 19:26 UTC, with integrator 1
 The drawn core of integrator 1 has zero DRC errors and matches its schematic in LVS (sign-off run
 of commit 3990673). It measures 323.7 x 177.9 um. THD at the crossed corners (ss, ff, sf and fs at
 both supply ends and both temperature ends) meets the row everywhere, the worst being -57.5 dBc at
-ff, 1.08 V, 125 C on the schematic (`make crossed`, results file results/crossed.csv).
+ff, 1.08 V, 125 C on the schematic (`make crossed`, results file results/crossed.csv). With six
+fixed-seed mismatch samples at tt, 125 C, THD is -70.7 to -68.3 dBc against -69.9 dBc without
+mismatch (`make thd-mismatch`, 18:39 to 20:12 UTC, integrator 1 extracted, results file
+results/thd_mismatch.csv).
 
 .. image:: integrator1_layout.png
    :alt: integrator 1 drawn in Magic, rendered by layout/render.py

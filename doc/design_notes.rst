@@ -490,6 +490,11 @@ margins are 67.0 to 75.3 degrees for integrator 1 amplify, 70.1 to 71.3 reset, 8
 86.3 to 88.1 for integrator 2, and the lowest common-mode margin (integrator 2 in reset) is 61.5 to
 63.8 degrees. The output common mode settles within 0.55 us and the bias within 0.42 us.
 
+`make thd-mismatch` (18:39 to 20:12 UTC, integrator 1 extracted) ran the tone at tt, 125 C with six
+fixed-seed mismatch samples and wrote `results/thd_mismatch.csv`. THD is -70.7 to -68.3 dBc (sigma
+0.9 dB) against -69.9 dBc without mismatch, and the tone gain -0.33 dB. The supply current at
+125 C reads 1.78 to 1.84 mA, above the 1.8 mA that the specification sets at 27 C only.
+
 Outputs of the noise runs left unloaded
 ---------------------------------------
 
