@@ -17,8 +17,7 @@ TONE_BIN = 64
 RECORD = 4096
 IMPULSE_CYCLES = 40
 STEP = 0.4
-NOISE_PROBES = ("amplify1_out", "amplify1_state", "reset1_sum", "reset1_out",
-                "amplify2_out", "amplify2_state", "reset2_sum", "reset2_out")
+NOISE_PROBES = tuple(name for name in model.NOISE_TERMS if not name.startswith("input"))
 
 
 def corner():

@@ -31,6 +31,9 @@ NOISE_TERMS = ("input_track", "input_reset",
                "amplify1_out", "amplify1_state", "reset1_sum", "reset1_out",
                "amplify2_out", "amplify2_state", "reset2_sum", "reset2_out")
 
+# the amplify phase's output and CI terms come from the same OTA noise and are drawn together
+CORRELATED = (("amplify1_out", "amplify1_state"), ("amplify2_out", "amplify2_state"))
+
 
 class ModelError(ValueError):
     """A model parameter that is missing or cannot be used."""
@@ -211,7 +214,7 @@ def kt_over_c(capacitance, temperature_c):
     return 2 * BOLTZMANN * (temperature_c + KELVIN) / capacitance
 
 
-def output_noise(biquad, sigmas, correlated=(("amplify1_out", "amplify1_state"), ("amplify2_out", "amplify2_state"))):
+def output_noise(biquad, sigmas, correlated=CORRELATED):
     """Differential output noise (V rms) and each term's share (V rms). Terms in one correlated
     pair come from the same OTA noise and are drawn together."""
     missing = [name for name in NOISE_TERMS if name not in sigmas]
@@ -246,7 +249,7 @@ def tone_record(biquad, sigmas, amplitude, tone_bin, length=4096, settle=256, se
     n = np.arange(count)
     inputs = amplitude * np.sin(2 * np.pi * tone_bin * n / length)
     sources = {name: sigma * rng.standard_normal(count) for name, sigma in sigmas.items()}
-    for first, second in (("amplify1_out", "amplify1_state"), ("amplify2_out", "amplify2_state")):
+    for first, second in CORRELATED:
         if first in sources and second in sources:
             sources[second] = sigmas[second] * sources[first] / max(sigmas[first], 1e-30)
     return biquad.run(inputs, sources)[1][settle:]
