@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {bias diode: 10 uA in from the bias block} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=bp}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
-T {5 uA into the tail diode} 200 50 0 0 0.2 0.2 {}
+T {10 uA into the tail diode, a copy of the bias diode finger for finger} 200 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=bp}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vrefcm}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=cmr}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=ctail}
 T {compare pair: matched to M5} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=1.5u w=3.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=cmc}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=vss}
-T {cmc diode: 2 um, the finger width of the ota loads it mirrors into; low enough that the pair above keeps its headroom at 125 C} -60 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=M8 l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cmc diode: 20 uA, the finger width of the ota loads it mirrors into, so the cmc pole stays above the cm crossover} -60 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=M8 l=1.5u w=3.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l29 lab=cmr}
 C {lab_pin.sym} 240 220 0 0 {name=l30 lab=cmr}
 C {lab_pin.sym} 280 250 0 1 {name=l31 lab=vss}

@@ -10,7 +10,7 @@ C {opin.sym} -200 -220 0 0 {name=p3 lab=vrefcm}
 C {opin.sym} -200 -180 0 0 {name=p4 lab=vx}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=vss}
-T {main ladder: 50 equal units in series, vx at 4 and vocm_rst at 16 units from vss} 0 -320 0 0 0.3 0.3 {}
+T {main ladder: 50 units in series, vx at 3.5 and vocm_rst at 16 units from vss; vx sits half a unit low because the reset tails of the cmfbs feed about 3 uA into it} 0 -320 0 0 0.3 0.3 {}
 T {unit 2u x 11.2u, about 1.5 kohm: ladder near 16 uA at 1.2 V, wide units for matching} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1a lab=n1}
@@ -21,12 +21,15 @@ C {lab_pin.sym} 100 30 0 0 {name=l2b lab=n1}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R3 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3a lab=n3}
 C {lab_pin.sym} 200 30 0 0 {name=l3b lab=n2}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R4 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R4 w=2e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l4a lab=vx}
 C {lab_pin.sym} 300 30 0 0 {name=l4b lab=n3}
+C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R4B w=2e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 70 0 0 {name=l4c lab=n4}
+C {lab_pin.sym} 300 130 0 0 {name=l4d lab=vx}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R5 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l5a lab=n5}
-C {lab_pin.sym} 400 30 0 0 {name=l5b lab=vx}
+C {lab_pin.sym} 400 30 0 0 {name=l5b lab=n4}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R6 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l6a lab=n6}
 C {lab_pin.sym} 500 30 0 0 {name=l6b lab=n5}

@@ -12,11 +12,21 @@ xcmfb outp outn cmc vrefcm vx phi1 phi2 icm vdd vss cmfb2
 xswitch sum_p sum_n hold_p hold_n outp outn phi1e phi2e vss switches2
 xcap inp inn sum_p sum_n hold_p hold_n outp outn vss caps2
 
-* wire loads, estimates until the layout is extracted
-cwsp sum_p vss 4f
-cwsn sum_n vss 4f
-cwhp hold_p vss 3f
-cwhn hold_n vss 3f
-cwop outp vss 30f
-cwon outn vss 30f
+* wire loads: the extracted integrator 1 scaled by the arrays (48 against 100 cap_cmim cells),
+* with the couplings between the two sides drawn as capacitors
+cwop outp vss 93f
+cwon outn vss 93f
+cwoo outp outn 54f
+cwsp sum_p vss 20f
+cwsn sum_n vss 20f
+cwss sum_p sum_n 24f
+cwsh1 sum_p hold_p 15f
+cwsh2 sum_n hold_n 15f
+cwsh3 sum_p hold_n 7f
+cwsh4 sum_n hold_p 7f
+cwhp hold_p vss 22f
+cwhn hold_n vss 22f
+cwhh hold_p hold_n 42f
+cwoh1 outp hold_n 13f
+cwoh2 outn hold_p 13f
 .ends
