@@ -19,6 +19,15 @@ IMPULSE_CYCLES = 40
 STEP = 0.4
 NOISE_PROBES = tuple(name for name in model.NOISE_TERMS if not name.startswith("input"))
 
+# The probes read each integrator's own pins, the model's terms the top level's signs. xint1's outp
+# pin is v1p and the model's v1 is -(v1p - v1n), so integrator 1's output and state probes read
+# their terms negated, while its summing node reads sum1p - sum1n as probed. Integrator 2's output
+# and state are probed as in the model, and its summing node reads -(sum2p - sum2n). A pair's
+# covariance takes the product of its two signs, which flips both reset pairs.
+PROBE_SIGNS = {"amplify1_out": -1, "amplify1_state": -1, "reset1_out": -1, "reset1_sum": 1,
+               "amplify2_out": 1, "amplify2_state": 1, "reset2_out": 1, "reset2_sum": -1}
+CORRELATION_TOLERANCE = 1e-3
+
 
 def corner():
     try:
@@ -49,8 +58,42 @@ def rppd_noise(folder):
     return count
 
 
+def noise_figure(figures, name):
+    value = figures.get(name)
+    if value is None:
+        raise blocks.SimulationError(f"the noise run printed no figure for {name}")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise blocks.SimulationError(f"the noise figure {name} = {value!r} is not a number") from None
+    if not np.isfinite(value) or value < 0:
+        raise blocks.SimulationError(f"the noise figure {name} = {value} is not usable")
+    return value
+
+
+def pair_covariances(figures, sigmas):
+    """Covariance (V^2) of the model's two terms in each correlated pair, from the noise of the sum
+    and of the difference of the pair's probes: var(a + b) - var(a - b) = 4 cov(a, b)."""
+    covariances = {}
+    for pair, (first, second) in model.CORRELATED.items():
+        plus = noise_figure(figures, f"{pair}_plus_vrms")
+        minus = noise_figure(figures, f"{pair}_minus_vrms")
+        covariance = (plus**2 - minus**2) / 4
+        product = sigmas[first] * sigmas[second]
+        if product <= 0:
+            raise blocks.SimulationError(f"no noise on {first} or {second} to correlate")
+        correlation = covariance / product
+        if not abs(correlation) <= 1 + CORRELATION_TOLERANCE:
+            raise blocks.SimulationError(f"the probes of {pair} show a correlation of {correlation:.6g}, "
+                                         f"outside [-1, 1]")
+        covariance = float(np.clip(covariance, -product, product))
+        covariances[pair] = PROBE_SIGNS[first] * PROBE_SIGNS[second] * covariance
+    return covariances
+
+
 def block_figures(temperature, levels=None):
-    """OTA transfers and the noise of each phase, with both pairs at the given summing-node levels."""
+    """OTA transfers, the noise of each phase and the covariance of each correlated pair, with both
+    pairs at the given summing-node levels."""
     levels = dict(levels or {})
     folder, _ = blocks.run("benches/model/transfer.sp", "transfer", levels)
     drive1, output1, balance1 = blocks.transfer(folder, "out1")
@@ -59,13 +102,8 @@ def block_figures(temperature, levels=None):
     second = model.Transfer(drive2, output2)
     levels.update(balance1=f"{balance1:.9g}", balance2=f"{balance2:.9g}")
     folder, figures = blocks.run("benches/model/noise.sp", "noise", levels)
-    sigmas = {}
-    for probe in NOISE_PROBES:
-        value = figures.get(f"{probe}_vrms")
-        if value is None:
-            raise blocks.SimulationError(f"the noise run printed no figure for {probe}")
-        sigmas[probe] = value
-    return first, second, sigmas, rppd_noise(folder)
+    sigmas = {probe: noise_figure(figures, f"{probe}_vrms") for probe in NOISE_PROBES}
+    return first, second, sigmas, pair_covariances(figures, sigmas), rppd_noise(folder)
 
 
 def add_kt_over_c(sigmas, capacitors1, temperature):
@@ -153,18 +191,22 @@ def noise_bench():
     vdd, temperature = corner()
     _, netlist, folder = blocks.environment()
     capacitors1, capacitors2 = blocks.capacitors(netlist)
-    ota1, ota2, sigmas, resistors = block_figures(temperature)
+    ota1, ota2, sigmas, covariances, resistors = block_figures(temperature)
     sigmas = add_kt_over_c(sigmas, capacitors1, temperature)
-    total, shares = model.output_noise(build(capacitors1, capacitors2, ota1, ota2), sigmas)
+    total, shares = model.output_noise(build(capacitors1, capacitors2, ota1, ota2), sigmas, covariances)
+    correlations = model.correlations(sigmas, covariances)
     print("note: output_uvrms is an estimate: .noise of each held clock phase, sampled once a cycle,")
     print("note: plus kT/C of C11's plate, folded to the output by the charge model; not a transient noise run")
+    print("note: a term's share is its own, and a pair's share and correlation are those of its two terms as the model injects them")
     print(f"note: rppd bodies making thermal noise in the reset runs: {resistors}")
     for name, value in shares.items():
-        print(f"{name.replace('+', '_')}_uvrms = {1e6 * value:.6g}")
+        print(f"{name}_uvrms = {1e6 * value:.6g}")
+    for pair, value in correlations.items():
+        print(f"{pair}_correlation = {value:.4f}")
     print(f"output_uvrms = {1e6 * total:.6g}")
     summary = {"temperature_c": temperature, "vdd": vdd, "capacitors": [capacitors1, capacitors2],
-               "sigmas_v": sigmas, "shares_v": shares, "output_v": total,
-               "ota_gain": [ota1.gain, ota2.gain]}
+               "sigmas_v": sigmas, "covariances_v2": covariances, "correlations": correlations,
+               "shares_v": shares, "output_v": total, "ota_gain": [ota1.gain, ota2.gain]}
     (folder / "noise.json").write_text(json.dumps(summary, indent=1))
     return 0
 
@@ -178,8 +220,8 @@ def model_bench():
     measured = post.settling(step_folder, vdd)
     levels, residues = summing_levels(step_folder, vdd)
 
-    ota1, ota2, sigmas, _ = block_figures(temperature, {"vsum1": f"{levels['int1_active_cm_v']:.5f}",
-                                                        "vsum2": f"{levels['int2_active_cm_v']:.5f}"})
+    ota1, ota2, sigmas, covariances, _ = block_figures(temperature, {"vsum1": f"{levels['int1_active_cm_v']:.5f}",
+                                                                     "vsum2": f"{levels['int2_active_cm_v']:.5f}"})
     sigmas = add_kt_over_c(sigmas, capacitors1, temperature)
     settled = build(capacitors1, capacitors2, ota1, ota2)
     biquad = build(capacitors1, capacitors2, ota1, ota2, residues=residues)
@@ -190,7 +232,7 @@ def model_bench():
     predicted = model.f3db(biquad, RATE) / 1e3
     ideal = model.f3db(build(capacitors1, capacitors2, model.LinearGain(1e12), model.LinearGain(1e12)), RATE) / 1e3
 
-    record = model.tone_record(biquad, sigmas, TONE_AMPLITUDE, TONE_BIN, RECORD, seed=seed())
+    record = model.tone_record(biquad, sigmas, TONE_AMPLITUDE, TONE_BIN, RECORD, seed=seed(), covariances=covariances)
     quiet = model.tone_record(biquad, {}, TONE_AMPLITUDE, TONE_BIN, RECORD)
 
     figures = {
@@ -209,7 +251,7 @@ def model_bench():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     summary = {"temperature_c": temperature, "vdd": vdd, "capacitors": [capacitors1, capacitors2],
-               "levels_v": levels, "sigmas_v": sigmas, "figures": figures,
+               "levels_v": levels, "sigmas_v": sigmas, "covariances_v2": covariances, "figures": figures,
                "ota_transfer": [ota1.polynomial.convert().coef.tolist(), ota2.polynomial.convert().coef.tolist()]}
     (folder / "model.json").write_text(json.dumps(summary, indent=1))
     np.savetxt(folder / "tone.txt", record)
@@ -223,14 +265,15 @@ def spectrum_bench():
     vdd, temperature = corner()
     _, netlist, folder = blocks.environment()
     capacitors1, capacitors2 = blocks.capacitors(netlist)
-    ota1, ota2, sigmas, _ = block_figures(temperature)
+    ota1, ota2, sigmas, covariances, _ = block_figures(temperature)
     sigmas = add_kt_over_c(sigmas, capacitors1, temperature)
     biquad = build(capacitors1, capacitors2, ota1, ota2)
-    record = model.tone_record(biquad, sigmas, TONE_AMPLITUDE, TONE_BIN, RECORD, seed=seed())
+    record = model.tone_record(biquad, sigmas, TONE_AMPLITUDE, TONE_BIN, RECORD, seed=seed(), covariances=covariances)
     quiet = model.tone_record(biquad, {}, TONE_AMPLITUDE, TONE_BIN, RECORD)
+    print("note: output_uvrms is an estimate from .noise of each held clock phase and kT/C, as in the noise bench")
     print(f"sndr_db = {measure.sndr_db(record, TONE_BIN):.6g}")
     print(f"thd_dbc = {measure.thd_dbc(quiet, TONE_BIN):.6g}")
-    print(f"output_uvrms = {1e6 * model.output_noise(biquad, sigmas)[0]:.6g}")
+    print(f"output_uvrms = {1e6 * model.output_noise(biquad, sigmas, covariances)[0]:.6g}")
     np.savetxt(folder / "tone.txt", record)
     return 0
 

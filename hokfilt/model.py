@@ -31,8 +31,9 @@ NOISE_TERMS = ("input_track", "input_reset",
                "amplify1_out", "amplify1_state", "reset1_sum", "reset1_out",
                "amplify2_out", "amplify2_state", "reset2_sum", "reset2_out")
 
-# the amplify phase's output and CI terms come from the same OTA noise and are drawn together
-CORRELATED = (("amplify1_out", "amplify1_state"), ("amplify2_out", "amplify2_state"))
+# terms that one OTA's noise leaves in the same phase, each pair with its own covariance
+CORRELATED = {"amplify1": ("amplify1_out", "amplify1_state"), "reset1": ("reset1_out", "reset1_sum"),
+              "amplify2": ("amplify2_out", "amplify2_state"), "reset2": ("reset2_out", "reset2_sum")}
 
 
 class ModelError(ValueError):
@@ -214,42 +215,80 @@ def kt_over_c(capacitance, temperature_c):
     return 2 * BOLTZMANN * (temperature_c + KELVIN) / capacitance
 
 
-def output_noise(biquad, sigmas, correlated=CORRELATED):
-    """Differential output noise (V rms) and each term's share (V rms). Terms in one correlated
-    pair come from the same OTA noise and are drawn together."""
+def correlations(sigmas, covariances=None):
+    """Correlation coefficient of each correlated pair whose two terms are both in sigmas, from
+    the pair's covariance (V^2); without covariances every pair is independent."""
+    found = {}
+    for pair, (first, second) in CORRELATED.items():
+        if first not in sigmas or second not in sigmas:
+            continue
+        if covariances is None:
+            found[pair] = 0.0
+            continue
+        if pair not in covariances:
+            raise ModelError(f"no covariance for the pair {pair}")
+        covariance = covariances[pair]
+        if not np.isfinite(covariance):
+            raise ModelError(f"covariance of {pair} = {covariance} is not usable")
+        product = sigmas[first] * sigmas[second]
+        if product == 0:
+            if covariance != 0:
+                raise ModelError(f"covariance of {pair} = {covariance:g} V^2 with a silent term")
+            found[pair] = 0.0
+            continue
+        correlation = covariance / product
+        if abs(correlation) > 1 + 1e-9:
+            raise ModelError(f"correlation of {pair} = {correlation:.6g} lies outside [-1, 1]")
+        found[pair] = float(np.clip(correlation, -1.0, 1.0))
+    return found
+
+
+def unit_response(biquad, name, cycles=400, lead=8, size=1e-6):
+    """Output of integrator 2 per volt of one sample of a noise term, from its cycle on."""
+    zero = np.zeros(cycles + lead)
+    pulse = np.zeros(cycles + lead)
+    pulse[lead] = size
+    quiet = biquad.run(zero)[1]
+    return (biquad.run(zero, {name: pulse})[1][lead:] - quiet[lead:]) / size
+
+
+def output_noise(biquad, sigmas, covariances=None):
+    """Differential output noise (V rms), with the share (V rms) of each term alone and of each
+    correlated pair drawn together. Each term is white from cycle to cycle; with h the unit
+    response of a term and c the covariance of a pair,
+
+        var = sum over terms of sigma^2 sum(h^2) + sum over pairs of 2 c sum(h_a h_b)
+    """
     missing = [name for name in NOISE_TERMS if name not in sigmas]
     if missing:
         raise ModelError(f"no noise figure for {', '.join(missing)}")
     for name, value in sigmas.items():
         if not np.isfinite(value) or value < 0:
             raise ModelError(f"noise figure {name} = {value} is not usable")
-    cycles, lead = 400, 8
-    zero = np.zeros(cycles + lead)
-    quiet = biquad.run(zero)[1]
-    groups = [list(pair) for pair in correlated]
-    grouped = {name for pair in correlated for name in pair}
-    groups += [[name] for name in NOISE_TERMS if name not in grouped]
-    shares = {}
-    for group in groups:
-        pulses = {}
-        for name in group:
-            pulses[name] = np.zeros(cycles + lead)
-            pulses[name][lead] = 1e-6 * sigmas[name]
-        response = (biquad.run(zero, pulses)[1] - quiet) / 1e-6
-        shares["+".join(group)] = float(np.sqrt(np.sum(response[lead:] ** 2)))
-    total = float(np.sqrt(sum(value**2 for value in shares.values())))
-    return total, shares
+    rho = correlations(sigmas, covariances)
+    responses = {name: unit_response(biquad, name) for name in NOISE_TERMS}
+
+    shares = {name: sigmas[name] * float(np.sqrt(np.sum(responses[name] ** 2))) for name in NOISE_TERMS}
+    variance = sum(share**2 for share in shares.values())
+    for pair, (first, second) in CORRELATED.items():
+        covariance = rho[pair] * sigmas[first] * sigmas[second]
+        cross = 2 * covariance * float(np.sum(responses[first] * responses[second]))
+        shares[pair] = float(np.sqrt(max(shares[first] ** 2 + shares[second] ** 2 + cross, 0.0)))
+        variance += cross
+    return float(np.sqrt(max(variance, 0.0))), shares
 
 
-def tone_record(biquad, sigmas, amplitude, tone_bin, length=4096, settle=256, seed=1):
+def tone_record(biquad, sigmas, amplitude, tone_bin, length=4096, settle=256, seed=1, covariances=None):
     """Output record of a coherent tone with seeded noise: amplitude (V peak, differential) at
-    tone_bin cycles per length samples, after settle cycles."""
+    tone_bin cycles per length samples, after settle cycles. Each correlated pair is drawn from
+    its 2x2 covariance through the Cholesky factor [[1, 0], [rho, sqrt(1 - rho^2)]]."""
     rng = np.random.default_rng(seed)
     count = settle + length
     n = np.arange(count)
     inputs = amplitude * np.sin(2 * np.pi * tone_bin * n / length)
-    sources = {name: sigma * rng.standard_normal(count) for name, sigma in sigmas.items()}
-    for first, second in CORRELATED:
-        if first in sources and second in sources:
-            sources[second] = sigmas[second] * sources[first] / max(sigmas[first], 1e-30)
+    draws = {name: rng.standard_normal(count) for name in sigmas}
+    for pair, rho in correlations(sigmas, covariances).items():
+        first, second = CORRELATED[pair]
+        draws[second] = rho * draws[first] + np.sqrt(1 - rho**2) * draws[second]
+    sources = {name: sigmas[name] * draws[name] for name in sigmas}
     return biquad.run(inputs, sources)[1][settle:]

@@ -79,6 +79,87 @@ def test_output_noise_adds_independent_terms_in_power():
     assert total == pytest.approx(np.sqrt(2) * single, rel=1e-9)
 
 
+@pytest.mark.parametrize("correlation", [0.8, -0.8])
+def test_correlated_pair_gives_the_closed_form_variance(correlation):
+    # integrator 1's output and state terms reach the output as the input (CI1/C11)(z^-1 s + (1 - z^-1) o),
+    # so var = R0 (sigma_s^2 + 2 (sigma_o^2 - c) (1 - rho1)) with rho1 = a / (1 + r) of the resonator
+    biquad = ideal()
+    one, two = biquad.first, biquad.second
+    k = (one.feedback / one.integrating) * (two.signal / (two.integrating + two.lossy))
+    r = two.integrating / (two.integrating + two.lossy)
+    lag = (1 + r - k) / (1 + r)
+    power = (one.integrating / one.signal) ** 2 * second_order_power_gain(biquad)
+    state, out = 1e-4, 3e-4
+    covariance = correlation * state * out
+    expected = power * (state**2 + 2 * (out**2 - covariance) * (1 - lag))
+
+    sigmas = dict.fromkeys(model.NOISE_TERMS, 0.0)
+    sigmas.update(amplify1_state=state, amplify1_out=out)
+    covariances = dict.fromkeys(model.CORRELATED, 0.0)
+    covariances["amplify1"] = covariance
+    total, shares = model.output_noise(biquad, sigmas, covariances)
+    assert total**2 == pytest.approx(expected, rel=1e-6)
+    assert shares["amplify1"] == pytest.approx(total)
+    assert shares["amplify1_state"] ** 2 == pytest.approx(power * state**2, rel=1e-6)
+
+
+def test_seeded_draw_carries_the_pair_covariance():
+    biquad = ideal()
+    sigmas = dict.fromkeys(model.NOISE_TERMS, 0.0)
+    sigmas.update(amplify1_state=1e-4, amplify1_out=3e-4)
+    quiet = model.tone_record(biquad, {}, 0.4, 64, 16384)
+    for correlation in (0.8, -0.8):
+        covariances = dict.fromkeys(model.CORRELATED, 0.0)
+        covariances["amplify1"] = correlation * 3e-8
+        total, _ = model.output_noise(biquad, sigmas, covariances)
+        record = model.tone_record(biquad, sigmas, 0.4, 64, 16384, seed=2, covariances=covariances)
+        assert np.std(record - quiet) == pytest.approx(total, rel=0.05)
+
+
+def test_covariance_outside_the_pair_sigmas_fails():
+    sigmas = dict.fromkeys(model.NOISE_TERMS, 1e-5)
+    covariances = dict.fromkeys(model.CORRELATED, 0.0)
+    covariances["reset2"] = 1.5e-10
+    with pytest.raises(model.ModelError, match="reset2"):
+        model.output_noise(ideal(), sigmas, covariances)
+    del covariances["reset2"]
+    with pytest.raises(model.ModelError, match="no covariance for the pair reset2"):
+        model.output_noise(ideal(), sigmas, covariances)
+
+
+def pair_figures():
+    """Noise figures of a run with every pair at a probe correlation of 0.5, sigmas of 1 and 2 mV."""
+    sigmas = dict.fromkeys(command.NOISE_PROBES, 1e-3)
+    figures = {}
+    for pair, (first, second) in model.CORRELATED.items():
+        sigmas[second] = 2e-3
+        covariance = 0.5 * 1e-3 * 2e-3
+        figures[f"{pair}_plus_vrms"] = np.sqrt(1e-6 + 4e-6 + 2 * covariance)
+        figures[f"{pair}_minus_vrms"] = np.sqrt(1e-6 + 4e-6 - 2 * covariance)
+    return figures, sigmas
+
+
+def test_pair_covariance_takes_the_sign_of_the_model_terms():
+    figures, sigmas = pair_figures()
+    covariances = command.pair_covariances(figures, sigmas)
+    assert covariances["amplify1"] == pytest.approx(1e-6, rel=1e-9)
+    assert covariances["amplify2"] == pytest.approx(1e-6, rel=1e-9)
+    assert covariances["reset1"] == pytest.approx(-1e-6, rel=1e-9)
+    assert covariances["reset2"] == pytest.approx(-1e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("value, message", [(None, "no figure for reset1_minus_vrms"), ("1.2e-3V", "not a number"),
+                                            (float("nan"), "not usable"), (1e-2, "correlation")])
+def test_missing_or_garbled_covariance_figure_fails(value, message):
+    figures, sigmas = pair_figures()
+    if value is None:
+        del figures["reset1_minus_vrms"]
+    else:
+        figures["reset1_minus_vrms"] = value
+    with pytest.raises(blocks.SimulationError, match=message):
+        command.pair_covariances(figures, sigmas)
+
+
 def test_noise_at_the_output_passes_straight_to_the_sample():
     sigmas = dict.fromkeys(model.NOISE_TERMS, 0.0)
     sigmas["amplify2_out"] = 1e-4
