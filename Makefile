@@ -55,65 +55,71 @@ signoff: netlist layout
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending
 
-# crossed corners, run once outside CI: the clock generator and the tone at each corner's own
-# temperature, CROSSED_JOBS at a time (CROSSED_ONLY names a subset); a corner whose folder holds
-# figures is not run again, rows of corners not run here are kept from the results file, and
-# failures are kept in it too
+# sweeps outside CI: each starts from an empty build folder and stamps its results files with the
+# commit and view it ran on. results/ is left out of the dirty test because the sweeps rewrite it.
+REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git status --porcelain --untracked-files=no -- . ':!results' | grep -q . && echo -dirty)
+STAMP = echo '\# commit $(REVISION), integrator 1 extracted, the rest schematic'
+
+# crossed corners: the clock generator and the tone at each corner's own temperature, CROSSED_JOBS
+# at a time (CROSSED_ONLY runs a subset, and the results files then hold only those corners)
 CROSSED_ONLY ?=
 crossed: netlist layout
+	rm -rf build/crossed build/crossed.stamp
 	@mkdir -p build/crossed results
+	$(STAMP) > build/crossed.stamp
 	awk -F' = ' -v only=" $(CROSSED_ONLY) " '/^name/ {name = $$2; gsub(/"/, "", name)} \
-	  /^temp/ && (only == "  " || index(only, " " name " ")) {print name, $$2}' signoff/crossed.toml | \
-	xargs -P $(CROSSED_JOBS) -n 2 sh -c 'test -s build/crossed/$$0/spec/values.csv || { \
-	  signoff sim -j 1 signoff/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
-	  --out build/crossed/$$0 > build/crossed/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/crossed/$$0.log; }'
-	ran=$$(ls build/crossed/*.log 2>/dev/null | sed 's|.*/||; s|\.log$$||' | paste -sd'|'); ran=$${ran:-none}; \
-	{ echo "row,where,value,unit,netlist"; \
-	  tail -n +2 results/crossed.csv 2>/dev/null | grep -vE ",($$ran) "; \
-	  for file in build/crossed/*/spec/values.csv; do tail -n +2 $$file; done; } > build/crossed.csv; \
-	{ grep -vE " at ($$ran) |^($$ran):" results/crossed.log 2>/dev/null; \
-	  cat build/crossed/*.log | grep -E '^row|exited'; } > build/crossed.txt
-	mv build/crossed.csv results/crossed.csv
-	mv build/crossed.txt results/crossed.log
+	  /^temp/ && (only == "  " || index(only, " " name " ")) {print name, $$2}' sweeps/crossed.toml | \
+	xargs -P $(CROSSED_JOBS) -n 2 sh -c 'signoff sim -j 1 sweeps/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
+	  --out build/crossed/$$0 > build/crossed/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/crossed/$$0.log'
+	{ cat build/crossed.stamp; echo "row,where,value,unit,netlist"; \
+	  for file in build/crossed/*/spec/values.csv; do tail -n +2 $$file; done; } > results/crossed.csv
+	{ cat build/crossed.stamp; cat build/crossed/*.log | grep -E '^row|exited'; } > results/crossed.log
 
 # the tone at both ends of the input common-mode range, each end at the corner and temperature
-# where it hurts most: high at slow and cold (pair headroom), low at fast and hot (plate leakage);
-# a point whose folder holds figures is not run again
-incm: netlist
+# where it hurts most: high at slow and cold (pair headroom), low at fast and hot (plate leakage)
+incm: netlist layout
+	rm -rf build/incm build/incm.stamp
 	@mkdir -p build/incm results
+	$(STAMP) > build/incm.stamp
 	printf '%s\n' 'tt 27 0.1' 'tt 27 -0.1' 'slow -40 0.1' 'fast 125 -0.1' | \
-	xargs -P 2 -L 1 sh -c 'test -s build/incm/$$0_$$2/spec/values.csv || { \
-	  signoff sim -j 1 signoff/hokfilt.toml thd --corner $$0 --at temp=$$1 --at incm=$$2 \
-	  --out build/incm/$$0_$$2 > build/incm/$$0_$$2.log 2>&1 || echo "$$0 $$2: signoff sim exited $$?" >> build/incm/$$0_$$2.log; }'
-	{ echo "row,where,value,unit,netlist"; for file in build/incm/*/spec/values.csv; do tail -n +2 $$file; done; } > results/incm.csv
-	cat build/incm/*.log | grep -E '^row|exited' > results/incm.log
+	xargs -P 2 -L 1 sh -c 'signoff sim -j 1 signoff/hokfilt.toml thd --corner $$0 --at temp=$$1 --at incm=$$2 \
+	  --out build/incm/$$0_$$2 > build/incm/$$0_$$2.log 2>&1 || echo "$$0 $$2: signoff sim exited $$?" >> build/incm/$$0_$$2.log'
+	{ cat build/incm.stamp; echo "row,where,value,unit,netlist"; \
+	  for file in build/incm/*/spec/values.csv; do tail -n +2 $$file; done; } > results/incm.csv
+	{ cat build/incm.stamp; cat build/incm/*.log | grep -E '^row|exited'; } > results/incm.log
 
 # stability and start-up with mismatch at tt
-mismatch: netlist
+mismatch: netlist layout
+	rm -rf build/mismatch build/mismatch.log build/mismatch.stamp
 	@mkdir -p build/mismatch results
-	signoff sim -j 4 signoff/mismatch.toml stability startup --corner tt --out build/mismatch > build/mismatch.log 2>&1 || \
+	$(STAMP) > build/mismatch.stamp
+	signoff sim -j 4 sweeps/mismatch.toml stability startup --corner tt --out build/mismatch > build/mismatch.log 2>&1 || \
 	  echo "signoff sim exited $$?" >> build/mismatch.log
-	cp build/mismatch/spec/values.csv results/mismatch.csv
-	grep -E '^row|exited' build/mismatch.log > results/mismatch.log
+	cat build/mismatch.stamp build/mismatch/spec/values.csv > results/mismatch.csv
+	{ cat build/mismatch.stamp; grep -E '^row|exited' build/mismatch.log; } > results/mismatch.log
 
 # long model spectra at tt: 100 fixed-seed mismatch draws of the OTA transfers and noise, no
 # settling errors or reset residues (those need the step run)
 LONG_JOBS ?= 4
 spectra: netlist layout
+	rm -rf build/spectra build/spectra.log build/spectra.stamp
 	@mkdir -p build/spectra results
-	signoff sim -j $(LONG_JOBS) signoff/spectra.toml spectrum --corner tt --samples 100 --out build/spectra \
+	$(STAMP) > build/spectra.stamp
+	signoff sim -j $(LONG_JOBS) sweeps/spectra.toml spectrum --corner tt --samples 100 --out build/spectra \
 	  > build/spectra.log 2>&1 || echo "signoff sim exited $$?" >> build/spectra.log
-	cp build/spectra/spec/values.csv results/spectra.csv
-	grep -E '^spectrum|^row|exited' build/spectra.log > results/spectra.log
+	cat build/spectra.stamp build/spectra/spec/values.csv > results/spectra.csv
+	{ cat build/spectra.stamp; grep -E '^spectrum|^row|exited' build/spectra.log; } > results/spectra.log
 
 # the tone at 125 C on the extracted core with fixed-seed mismatch, tt
 THD_SAMPLES ?= 6
 thd-mismatch: netlist layout
+	rm -rf build/thd_mismatch build/thd_mismatch.log build/thd_mismatch.stamp
 	@mkdir -p build/thd_mismatch results
+	$(STAMP) > build/thd_mismatch.stamp
 	signoff sim -j $(LONG_JOBS) signoff/hokfilt.toml thd --corner tt --at temp=125 --samples $(THD_SAMPLES) \
 	  --out build/thd_mismatch > build/thd_mismatch.log 2>&1 || echo "signoff sim exited $$?" >> build/thd_mismatch.log
-	cp build/thd_mismatch/spec/values.csv results/thd_mismatch.csv
-	grep -E '^thd|^row|exited' build/thd_mismatch.log > results/thd_mismatch.log
+	cat build/thd_mismatch.stamp build/thd_mismatch/spec/values.csv > results/thd_mismatch.csv
+	{ cat build/thd_mismatch.stamp; grep -E '^thd|^row|exited' build/thd_mismatch.log; } > results/thd_mismatch.log
 
 clean:
 	rm -rf build

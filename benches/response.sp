@@ -26,7 +26,7 @@ set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-tran 5n 9.2u
+tran 5n 5.2u
 wrdata response.txt v(sample) v(outp) v(outn) v(sigp) v(sign)
 .endc
 .end

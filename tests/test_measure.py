@@ -169,15 +169,26 @@ def strobe_waveforms(outputs, inputs, vdd=1.2):
             "v(sigp)": 0.6 + 0.5 * inputs[cycle], "v(sign)": 0.6 - 0.5 * inputs[cycle]}
 
 
-def test_response_script_on_a_known_biquad(tmp_path):
+def known_biquad_record(cycles):
     b, a = signal.butter(2, 500e3, fs=RATE)
-    inputs = np.zeros(100)
+    inputs = np.zeros(cycles)
     inputs[10] = 0.4
     outputs = 0.003 + signal.lfilter(np.concatenate([[0.0], b]), a, inputs)
-    write_wrdata(tmp_path / "response.txt", strobe_waveforms(outputs, inputs))
+    return strobe_waveforms(outputs, inputs)
+
+
+def test_response_script_on_a_known_biquad(tmp_path):
+    # 52 cycles, as in the 5.2 us of benches/response.sp
+    write_wrdata(tmp_path / "response.txt", known_biquad_record(52))
     figures = post.response(tmp_path, 1.2)
     assert figures["f3db_khz"] == pytest.approx(500, rel=1e-3)
     assert figures["dc_gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_response_script_fails_on_a_short_record(tmp_path):
+    write_wrdata(tmp_path / "response.txt", known_biquad_record(10 + post.IMPULSE_CYCLES - 1))
+    with pytest.raises(measure.MeasurementError, match="too few samples"):
+        post.response(tmp_path, 1.2)
 
 
 def test_thd_script_on_a_known_tone(tmp_path):
