@@ -10,7 +10,7 @@ C {opin.sym} -200 -220 0 0 {name=p3 lab=vrefcm}
 C {opin.sym} -200 -180 0 0 {name=p4 lab=vx}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=vss}
-T {main ladder: 50 units in series, vx at 3.5 and vocm_rst at 16 units from vss; vx sits half a unit low because the reset tails of the cmfbs feed about 3 uA into it} 0 -320 0 0 0.3 0.3 {}
+T {main ladder: 50 units in series, vx at 3.5 and vocm_rst at 16 units from vss; the reset tails of the cmfbs feed about 3 uA into vx, which lifts it about half a unit} 0 -320 0 0 0.3 0.3 {}
 T {unit 2u x 11.2u, about 1.5 kohm: ladder near 16 uA at 1.2 V, wide units for matching} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=11.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1a lab=n1}
@@ -172,7 +172,7 @@ T {vrefcm decoupling: 2 pF, the minimum, as vrefcm feeds gates only} 1250 -20 0 
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2 model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l83 lab=vx}
 C {lab_pin.sym} 1200 230 0 0 {name=l84 lab=vss}
-T {vx decoupling: 6 pF, vx sits 15 to 18 mV above its unloaded ladder value because about 3 uA from the CMFB reset tails flows into it} 1250 180 0 0 0.2 0.2 {}
+T {vx decoupling: 6 pF, against the steps of the reset tail currents at 10 MHz} 1250 180 0 0 0.2 0.2 {}
 T {vrefcm ladder: 40 units of 0.5u x 11.4u (6 kohm), vrefcm at 9 and vocm_act at 15 from vss, 5 uA at 1.2 V} 0 480 0 0 0.3 0.3 {}
 T {kept apart from the main ladder so that the CMFB tail current into vx cannot lift vrefcm} 0 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RB1 w=0.5e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
