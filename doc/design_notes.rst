@@ -538,12 +538,14 @@ specification's 300 uVrms (noise bench, integrator 1 extracted, from 19:26 UTC).
 150 uVrms for integrator 1's OTA and 120 uVrms for the integrator 2 path. At tt the shares at the
 output are integrator 2's amplify phase 250 uVrms (its OTA's noise reaches the ADC directly),
 integrator 1's amplify phase 187, the two reset outputs 140 each, the two reset summing nodes 125
-and 136, and C11's kT/C 49 uVrms. Each OTA's sampled noise is spread over its devices: at tt,
-125 C the input pair gives about a fifth of it, the Miller nulling resistors about a sixth, and
-the second stage, the CMFB-controlled loads and the bleed devices most of the rest, so the OTA's
-noise is about five times that of its pair alone. The noise bandwidth is set by the pair's
-transconductance over the Miller capacitor, so the sampled noise goes as kT over that capacitor
-times that factor.
+and 136, and C11's kT/C 49 uVrms. Each OTA's sampled noise is about 2.7 times that of its input
+pair alone. Grouped from the per-source lines of the noise runs' contribution files at tt, 125 C
+(the per-device total lines of the kit's OSDI devices are wrong), OTA1's amplify output takes 36%
+of its noise from the pair, 14% from the NMOS loads, 14% from the short PMOS bleeds, 17% from the
+second stage and 13% from the nulling resistors. The pair ran at gm/Id 12 at 125 C (56 uA a side,
+0.68 mS). Each sample holds the OTA's noise integrated over the closed loop's whole bandwidth, the
+feedback factor times the pair's transconductance over the Miller capacitor, so the sampled noise
+goes as kT over the feedback factor times the Miller capacitance, times that excess factor.
 
 Three attempts were made on copies of both OTA schematics, each judged by the noise bench and the
 stability bench at tt, 125 C with every cell from its schematic (baseline 416.4 uVrms):
@@ -563,3 +565,139 @@ The row stays open in signoff/pending with the design's figures. The attempts po
 OTA: twice the Miller capacitance and twice the first-stage current with the common-mode loop
 compensated again, and integrator 1's OTA drawn anew, or larger capacitors throughout. Either
 changes the plan's budgets and goes through the design review first.
+
+Low-noise OTA
+-------------
+
+Both OTAs were drawn again for the noise row: a weak-inversion PMOS pair of 288/0.5 um a side
+(2.5 mS and gm/Id 14.7 at 125 C, 138 uA a side at tt), a 260 uA tail, 4 pF Miller capacitors with
+1 kohm nulling resistors, second-stage sources at L = 1 um, and no short bleed into the first-stage
+outputs. The entries below record what failed on the way. Their figures come from `signoff sim` of
+the named bench on a working copy with integrator 1 from its schematic, between commits 80583e5
+and 15ae9a8.
+
+Fingers wider than the model's range
+------------------------------------
+
+The first cut drew the tail as 416 um in 16 fingers of 26 um and carried 16 uA instead of 260 uA.
+The kit's PSP model gives a finger wider than about 12 um a fraction of its current: at L = 0.5 um
+and the same bias a single finger carries 0.48 uA/um from 2 to 12 um, 0.43 at 16 um, 0.25 at 20 um
+and 0.07 at 25 um (a device sweep at tt). Every MOS finger in the OTAs is now 12 um wide or less,
+and the drawn core keeps to the same limit, because each extracted finger is simulated alone.
+
+Outputs latched high by the fixed load share
+--------------------------------------------
+
+With 80 of the 130 uA of first-stage load fixed and the short bleeds removed, the stability bench's
+reset state solved with both outputs at 0.74 V, and the start from both outputs high never
+recovered at the slow corner. Once Rf lifts the summing nodes the pair starves, and the fixed share
+alone holds the first-stage nodes at ground. The whole first-stage load is now under the CMFB, and
+a 1.36/1 um PMOS bleed of 5 uA into each first-stage node (about 1/40 of the pair's transconductance)
+lifts those nodes when the CMFB has cut the loads. The forced start then recovers in 0.70 and
+0.55 us at the slow corner.
+
+Common-mode margin with the whole load controlled
+-------------------------------------------------
+
+With the whole load on a 10 uA cmc diode (14 times its current) the common-mode margins were 48.7
+to 53.7 degrees at tt, with a crossover near 18 MHz: the pole at cmc, the diode's transconductance
+over the gates of 56 um of load, sat near 25 MHz. The CMFB tail is now 40 uA, so the cmc diode
+carries 20 uA at balance and the loads are 7.4 times it in like fingers, which doubles the pole
+for the same loop gain. The margins are 68.7 to 72.9 degrees at tt and 61.7 to 71.1 degrees at
+fast. At the slow corner the comparison device on the diode side keeps 0.34 V across it, against
+0.12 V of saturation voltage.
+
+Output common mode off its targets
+----------------------------------
+
+The active output common mode sat 7 mV above VOCM_A at tt and the reset level 1.5 mV below
+VOCM_R. The reset tails of both CMFBs feed about 3 uA into vx, which lifted it 15 to 18 mV on the
+ladder and the reset level with it, and the load-to-diode ratio carried a few percent of error
+from the loads' lower drain voltage. vx is now tapped half a unit lower (3.5 units of the main
+ladder) and the cmc diode trimmed to 3.78 um. The held outputs of the stability bench then sit
++0.4 and +0.6 mV off target at tt, +7.4 and +8.0 mV at slow, and -8.9 and -8.8 mV at fast (active
+and reset). The spread over corners follows the difference between the loads' drain voltage (the
+second stage's gate voltage) and the diode's, and stays open against the 5 mV aim.
+
+Noise fault without effect
+--------------------------
+
+With the low-noise OTA the planted fault ota2_pair_quarter (the input pair at a quarter of its
+width) moved the noise estimate only from 260.9 to 264.2 uVrms at tt, 125 C. A Miller OTA's
+sampled noise goes as kT over the feedback factor times the Miller capacitance, times the excess
+of the other devices over the pair, and a quarter-width pair in weak inversion loses little
+transconductance and leaves that product almost unchanged. The fault stays listed as a miss. A
+second fault aimed at the noise row, ota2_miller_quarter (ota2's Miller capacitors at a quarter
+of their area), gives 323.3 uVrms at tt.
+
+THD at ff, 1.08 V, 125 C
+------------------------
+
+The tone at ff, 1.08 V, 125 C gives -52.7 dBc on the schematic, against -57.5 dBc for the first
+cut and the -55 dBc of the specification. At that corner the bias lines carry 1.7 times their
+tt current, the output swings from 0.20 to 0.59 V around a common mode 9 mV low, and the OTA's
+DC gain falls to 51 dB in the model's transfer sweep (57 dB at tt): the first-stage loads sit
+within 46 mV of saturation, because the second stage's gate voltage falls with its larger
+current, and the second stage compresses at the low end. The model's tone from the OTA transfer
+alone gives -59.3 dBc there. Each lever trades the noise row or the common mode at fast
+(schematic, ff, 1.08 V, 125 C tone; fast corner noise and stability benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - THD (dBc)
+     - noise at fast (uVrms)
+     - common mode at fast (mV)
+     - cm margin at fast (deg)
+   * - none
+     - -52.7
+     - 280.1
+     - -8.9
+     - 61.7
+   * - loads 42 um, cmc diode 5.67 um
+     - -54.1
+     - 282.6
+     - 0.0
+     - 55.1
+   * - loads 35 um, cmc diode 4.73 um
+     - -53.4
+     - 281.6
+     - -4.2
+     - 57.9
+   * - second stage 60 um
+     - -56.6
+     - 287.8
+     - -19.3
+     - 64.5
+   * - second stage 60 um, loads 35 um
+     - -58.3
+     - 291.1
+     - -12.3
+     - 60.5
+   * - second stage 80 um, loads 35 um
+     - -59.9
+     - not run
+     - -20.4
+     - 62.4
+   * - second stage 80 um, loads 28/1.2 um
+     - -59.7
+     - 295.5
+     - -23.0
+     - 72.7
+
+None was adopted: a wider second stage lowers its gate voltage and pushes the loads toward triode
+at fast, which costs the noise row most of its margin and moves the common mode at fast toward
+the start-up row's 20 mV window. The corner stays open in signoff/pending. The bias lines' spread
+(0.56 to 1.73 times tt) sets the problem, and a bias with less temperature spread is the next
+attempt.
+
+Settling at the slow corner
+---------------------------
+
+The step error at the slow corner is -0.71% for integrator 1 and -0.52% for integrator 2 (settling
+bench), inside the own rows' 1% but over the 0.2% aimed at. At ss, -40 C, 1.08 V the bias lines
+give 0.56 of their tt current, so the second stage slews the Miller capacitor and the load at
+about 18 V/us. With 18% more second-stage current the errors were -0.50% and -0.32%, at 160 uA
+more supply current than the 1.74 mA that the tone bench reads at tt. A 60 um second stage gave
+-0.44% and -0.27%, with the costs in the entry above. Both stay open.
