@@ -81,6 +81,50 @@ proc amplifier::mos {generator name x y w l nf gates args} {
         ring_far [expr {$y - $sign * ($w / 2 + 1025)}]]
 }
 
+# ring half width of a device given as {total width, length, fingers}
+proc amplifier::half_width {size} {
+    lassign $size w l nf
+    expr {$nf * ($l + 380) / 2 + 660}
+}
+
+# y of a device whose ring has its top edge at y
+proc amplifier::below {y size} {
+    lassign $size w l nf
+    expr {$y - $w / $nf / 2 - 1025}
+}
+
+# A transistor from its total width, length and drawn fingers. The kit's PSP
+# model gives a fraction of the current for fingers wider than about 12 um,
+# so wider fingers stop the script.
+proc amplifier::sized {generator name x y size gates args} {
+    lassign $size w l nf
+    if {$w / $nf > 12000} {
+        error "$name: [expr {$w / $nf}] nm fingers are wider than 12 um"
+    }
+    mos $generator $name $x $y [expr {$w / $nf}] $l $nf $gates {*}$args
+}
+
+# x extent of the stripes of one net, nets as for strap
+proc amplifier::span {dev nets net} {
+    set xs {}
+    set k 0
+    foreach name $nets {
+        if {$name eq $net} { lappend xs [stripe_x $dev $k] }
+        incr k
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# a metal3 segment over the stripes of one net, reaching out to x
+proc amplifier::segment {dev nets net y {x {}}} {
+    lassign [span $dev $nets $net] low high
+    if {$x ne {}} {
+        set low [expr {min($low, $x)}]
+        set high [expr {max($high, $x)}]
+    }
+    hwire m3 [expr {$low - 200}] [expr {$high + 200}] $y 400
+}
+
 proc amplifier::stripe_x {dev k} {
     dict with dev {}
     expr {$x + ($k * 2 - $nf) * $pitch / 2}
@@ -101,11 +145,13 @@ proc amplifier::tap_stripe {dev k y} {
 }
 
 # Strap the stripes named in nets (one entry a stripe) to metal3 straps;
-# straps is a dict from net to strap y.
+# straps is a dict from net to strap y, and stripes of other nets are left alone.
 proc amplifier::strap {dev nets straps} {
     set ends {}
-    set k 0
+    set k -1
     foreach net $nets {
+        incr k
+        if {![dict exists $straps $net]} continue
         set sx [stripe_x $dev $k]
         tap_stripe $dev $k [dict get $straps $net]
         if {[dict exists $ends $net]} {
@@ -114,7 +160,6 @@ proc amplifier::strap {dev nets straps} {
         } else {
             dict set ends $net [list $sx $sx]
         }
-        incr k
     }
     dict for {net span} $ends {
         lassign $span low high
@@ -267,13 +312,15 @@ proc draw_cmfb1 {} {
     set gate_n 8700
     set n1 3300
     set n2 2600
-    set m7 [mos sg13_lv_nmos M7 2500 $nrow 2000 1500 1 top viagate 0]
-    set m8 [mos sg13_lv_nmos M8 6400 $nrow 2000 1500 1 top viagate 0]
-    set m1 [mos sg13_lv_nmos M1 12640 $nrow 1000 3000 2 top viagate 0]
-    set m2 [mos sg13_lv_nmos M2 19630 $nrow 1000 3000 1 top viagate 0]
+    set diode {3780 1500 1}
+    set diode_y [below [expr {$gate_n - 675}] $diode]
+    set m7 [sized sg13_lv_nmos M7 2500 $diode_y $diode top viagate 0]
+    set m8 [sized sg13_lv_nmos M8 6400 $diode_y $diode top viagate 0]
+    set m1 [mos sg13_lv_nmos M1 14330 $nrow 2000 3000 1 top viagate 0]
+    set m2 [mos sg13_lv_nmos M2 19630 $nrow 2000 3000 1 top viagate 0]
     strap $m7 {cmc vss} [dict create cmc $n1 vss $n2]
     strap $m8 {cmr vss} [dict create cmr $n1 vss $n2]
-    strap $m1 {ibias vss ibias} [dict create ibias $n1 vss $n2]
+    strap $m1 {ibias vss} [dict create ibias $n1 vss $n2]
     strap $m2 {bp vss} [dict create bp $n1 vss $n2]
     foreach dev [list $m7 $m8 $m1 $m2] {
         gate_tap $dev [gate_x $dev [expr {[dict get $dev nf] / 2}]] $gate_n
@@ -282,6 +329,7 @@ proc draw_cmfb1 {} {
     hwire m3 5260 6600 $gate_n 400
     hwire m3 14130 $east $gate_n 400
     hwire m3 [stripe_x $m7 0] 2800 $n1 400
+    hwire m3 [stripe_x $m1 0] [expr {[gate_x $m1 0] + 200}] $n1 400
 
     # pmos row: comparison pair in its own well on ctail, tail source and its diode
     set prow 14500
@@ -291,14 +339,14 @@ proc draw_cmfb1 {} {
     set g1 18200
     set g2 18900
     set pair [mos sg13_lv_pmos M5 4000 $prow 4000 260 4 top conn_gates 0]
-    set m4 [mos sg13_lv_pmos M4 9480 $prow 2000 260 4 top]
+    set m4 [mos sg13_lv_pmos M4 9480 $prow 4000 260 2 top]
     set m3 [mos sg13_lv_pmos M3 13000 $prow 2000 260 1 top]
     strap $pair {cmc ctail cmr ctail cmc} [dict create cmc $p1 ctail $p2 cmr $p3]
-    strap $m4 {vdd ctail vdd ctail vdd} [dict create vdd $p1 ctail $p2]
+    strap $m4 {vdd ctail vdd} [dict create vdd $p1 ctail $p2]
     strap $m3 {bp vdd} [dict create bp $p3 vdd $p1]
     foreach k {0 3} { gate_tap $pair [gate_x $pair $k] $g1 }
     foreach k {1 2} { gate_tap $pair [gate_x $pair $k] $g2 }
-    gate_tap $m4 [gate_x $m4 2] $g1
+    gate_tap $m4 [gate_x $m4 1] $g1
     gate_tap $m3 [gate_x $m3 0] $g1
     hwire m3 [expr {[gate_x $pair 0] - 200}] [expr {[gate_x $pair 3] + 200}] $g1 400
     hwire m3 0 [expr {[gate_x $pair 2] + 200}] $g2 400
@@ -405,171 +453,299 @@ proc draw_cmfb1 {} {
 proc draw_ota1 {} {
     namespace path ::amplifier
     load ota1
-    set edge 58780
 
-    # Miller capacitors, bottom plates on the outputs
-    set cap_y 16000
-    set island [expr {$cap_y + 18550}]
-    foreach {name x out} {C1 -17000 -1 C2 17000 1} {
-        mim $name $x $cap_y 30500 wmax 31 lmax 31
-        set tab [expr {$x + $out * 15600}]
-        hwire m5 $tab [expr {$x + $out * 17900}] $cap_y 1000
-        via via4 [expr {$out * 34400}] $cap_y
-        mim_top $x [expr {$cap_y + 12000}] $island
+    # total width, length and drawn fingers of one device of each kind
+    set size(pair) {288000 500 24}
+    set size(tail) {192000 260 16}
+    set size(tail_diode) {7400 260 1}
+    set size(load) {28000 1500 7}
+    set size(stage) {40000 800 4}
+    set size(source) {60000 1000 5}
+    set size(bleed) {1360 1000 1}
+    set size(load_diode) {5450 1000 1}
+    set size(bias_diode) {4000 2000 1}
+    set size(tail_bias) {4000 2000 1}
+    set size(load_bias) {8000 2000 2}
+    set null {1000 3500}
+    set miller 51600
+    set gap 500
+
+    # the pair and the loads are each drawn as one device holding both sides
+    foreach name {pair load} {
+        lassign $size($name) w l nf
+        set both($name) [list [expr {2 * $w}] $l [expr {2 * $nf}]]
+    }
+    foreach name [array names size] {
+        lassign $size($name) w l nf
+        set finger($name) [expr {$w / $nf}]
     }
 
-    # nulling resistors between the islands and the first-stage outputs
-    foreach {name x} {R1 -20000 R2 20000} {
-        set ends [resistor $name $x [expr {$island + 3590}] 1000 6700]
-        stack $x [lindex $ends 1] 2 4
-        stack $x [lindex $ends 0] 2 4
-        hwire m4 [expr {min($x, $x / 20000 * 17000)}] [expr {max($x, $x / 20000 * 17000)}] $island 400
-    }
-    set resistor_top [expr {$island + 7180}]
+    # lanes along the bottom edge
+    set cmc_y 475
+    set ibias_y [expr {$cmc_y + 700}]
 
-    # nmos row: second stages outside, loads and bleeds interdigitated, bias on the right
-    set nrow 48600
-    set n1 44400
-    set n2 43700
-    set n3 43000
-    set ng1 52800
-    set ng2 53500
-    set ng3 54200
-    set m13 [mos sg13_lv_nmos M13 -35720 $nrow 5000 800 8 top viagate 0]
-    set m14 [mos sg13_lv_nmos M14 35720 $nrow 5000 800 8 top viagate 0]
-    set loads [mos sg13_lv_nmos M9 0 $nrow 2200 1500 10 top viagate 0]
-    set bleeds [mos sg13_lv_nmos M11 -18180 $nrow 1000 3000 4 top viagate 0]
-    set m1 [mos sg13_lv_nmos M1 14800 $nrow 1000 3000 2 top viagate 0]
-    set m2 [mos sg13_lv_nmos M2 21890 $nrow 1000 3000 1 top viagate 0]
-    set m4 [mos sg13_lv_nmos M4 49220 $nrow 1000 3000 4 top viagate 0]
-    set straps [dict create xp $n1 vss $n2 xn $n3 outp $n1 outn $n1 ibias $n1 bp_tail $n1 bp_load $n1]
-    strap $m13 {outp vss outp vss outp vss outp vss outp} $straps
-    strap $m14 {outn vss outn vss outn vss outn vss outn} $straps
-    strap $loads {xp vss xn vss xp vss xn vss xp vss xn} $straps
-    strap $bleeds {xp vss xn vss xp} $straps
-    strap $m1 {ibias vss ibias} $straps
-    strap $m2 {bp_tail vss} $straps
-    strap $m4 {bp_load vss bp_load vss bp_load} $straps
-    gate_tap $m13 [gate_x $m13 4] $ng1
-    gate_tap $m14 [gate_x $m14 3] $ng1
-    gate_tap $loads [gate_x $loads 5] $ng2
-    foreach dev [list $bleeds $m1 $m2 $m4] {
-        gate_tap $dev [gate_x $dev [expr {[dict get $dev nf] / 2}]] $ng3
+    # bias mirror, gates down onto the ibias lane
+    set bias_low [expr {$ibias_y + 625}]
+    set bias_high 0
+    foreach name {bias_diode tail_bias load_bias} {
+        set bias_high [expr {max($bias_high, $bias_low + $finger($name) + 2050)}]
     }
-    hwire m3 -25600 9600 $n1 400
-    hwire m3 -18380 20200 $n3 400
-    hwire m3 [expr {-$edge}] $edge $n2 400
-    hwire m3 [expr {[gate_x $m13 4] - 200}] -880 $ng1 400
-    hwire m3 880 [expr {[gate_x $m14 3] + 200}] $ng1 400
-    hwire m3 [expr {-$edge}] [expr {[gate_x $loads 5] + 200}] $ng2 400
-    hwire m3 [expr {[gate_x $bleeds 2] - 200}] $edge $ng3 400
+    set x [expr {[half_width $size(load_bias)] + $gap + [half_width $size(bias_diode)]}]
+    set m4 [sized sg13_lv_nmos M4 0 [below $bias_high $size(load_bias)] $size(load_bias) bottom viagate 0]
+    set m1 [sized sg13_lv_nmos M1 -$x [below $bias_high $size(bias_diode)] $size(bias_diode) bottom viagate 0]
+    set m2 [sized sg13_lv_nmos M2 $x [below $bias_high $size(tail_bias)] $size(tail_bias) bottom viagate 0]
+    foreach dev [list $m1 $m4 $m2] {
+        gate_tap $dev [gate_x $dev 0] $ibias_y
+    }
 
-    # input pair with a dummy at each end, all in one well on tail
-    set arow 62950
-    set a1 56300
-    set a2 55600
-    set a3 54900
-    set dummy 69600
-    set ag1 70300
-    set ag2 71000
-    set pair [mos sg13_lv_pmos M7 0 $arow 10000 700 18 top conn_gates 0]
-    set nets {tail tail xp tail xn tail xn tail xp tail xp tail xn tail xn tail xp tail tail}
-    strap $pair $nets [dict create tail $a1 xp $a2 xn $a3]
-    set gates {- inp inp inn inn inn inn inp inp inp inp inn inn inn inn inp inp -}
-    for {set k 0} {$k < 18} {incr k} {
-        set net [lindex $gates $k]
+    # loads interleaved over the mirror, second stages either side, gates up
+    set row_c [expr {$bias_high + $gap + $finger(load) + 2050}]
+    set loads [sized sg13_lv_nmos M9 0 [below $row_c $both(load)] $both(load) top viagate 0]
+    set x [expr {[dict get $loads right] + $gap + [half_width $size(stage)]}]
+    set m13 [sized sg13_lv_nmos M13 -$x [below $row_c $size(stage)] $size(stage) top viagate 0]
+    set m14 [sized sg13_lv_nmos M14 $x [below $row_c $size(stage)] $size(stage) top viagate 0]
+
+    # nmos straps: two vss lines, first-stage and output lines inside the loads
+    set middle [expr {[dict get $loads far] + $finger(load) / 2}]
+    set vss_c [expr {$middle + 1400}]
+    set xp_c [expr {$middle + 400}]
+    set xn_c [expr {$middle - 600}]
+    set pad_b [expr {[dict get $m4 near] + 700}]
+    set vss_b [expr {[dict get $m4 far] - 700}]
+    set load_nets {}
+    for {set k 0} {$k <= [lindex $both(load) 2]} {incr k} {
+        lappend load_nets [expr {$k % 2 ? "vss" : ($k % 4 ? "xn" : "xp")}]
+    }
+    set stage_nets {}
+    for {set k 0} {$k <= [lindex $size(stage) 2]} {incr k} {
+        lappend stage_nets [expr {$k % 2 ? "out" : "vss"}]
+    }
+    set outp_nets [string map {out outp} $stage_nets]
+    set outn_nets [string map {out outn} [lreverse $stage_nets]]
+    strap $loads $load_nets [dict create vss $vss_c xp $xp_c xn $xn_c]
+    strap $m13 $outp_nets [dict create vss $vss_c outp $xp_c]
+    strap $m14 $outn_nets [dict create vss $vss_c outn $xp_c]
+    strap $m13 $outp_nets [dict create vss $vss_b]
+    strap $m14 $outn_nets [dict create vss $vss_b]
+    foreach y [list $vss_c $vss_b] {
+        hwire m3 [expr {[stripe_x $m13 0] - 200}] [expr {[stripe_x $m14 [lindex $size(stage) 2]] + 200}] $y 400
+    }
+    strap $m1 {ibias vss} [dict create vss $vss_b]
+    strap $m4 {vss bp_load vss} [dict create vss $vss_b]
+    strap $m2 {vss bp_tail} [dict create vss $vss_b]
+    foreach {dev k} [list $m1 0 $m4 1 $m2 1] {
+        stack [stripe_x $dev $k] $pad_b 2 4
+    }
+
+    # input pair: two-finger units in ABBA order, a dummy at each end, tail on every odd stripe
+    set pair_low [expr {$row_c + 1400}]
+    lassign $both(pair) w l nf
+    set drawn [list [expr {$w + 2 * $finger(pair)}] $l [expr {$nf + 2}]]
+    set pair [sized sg13_lv_pmos M7 0 [expr {$pair_low + $finger(pair) / 2 + 1025}] $drawn top viagate 0 conn_gates 0]
+    set middle [expr {[dict get $pair far] + $finger(pair) / 2}]
+    set tail_b1 [expr {$middle + 4000}]
+    set xp_b [expr {$middle + 1500}]
+    set xn_b [expr {$middle - 1000}]
+    set tail_b2 [expr {$middle - 3500}]
+    set pair_nets {tail}
+    set gates {-}
+    for {set unit 0} {$unit < $nf / 2} {incr unit} {
+        set side [expr {$unit % 4 == 0 || $unit % 4 == 3 ? "p" : "n"}]
+        lappend pair_nets tail x$side
+        lappend gates in$side in$side
+    }
+    lappend pair_nets tail tail
+    lappend gates -
+    strap $pair $pair_nets [dict create tail $tail_b1 xp $xp_b xn $xn_b]
+    strap $pair $pair_nets [dict create tail $tail_b2]
+    set inp_y [expr {[dict get $pair ring_near] + 625}]
+    set inn_y [expr {$inp_y + 700}]
+    set k 0
+    foreach net $gates {
         set gx [gate_x $pair $k]
         if {$net eq "-"} {
-            gate_tap $pair $gx $dummy
-            via via3 $gx $dummy
-            vwire m4 $gx $a1 $dummy 400
-            via via3 $gx $a1
+            gate_tap $pair $gx $inp_y
+            via via3 $gx $inp_y
+            vwire m4 $gx $tail_b1 $inp_y 400
+            via via3 $gx $tail_b1
         } else {
-            gate_tap $pair $gx [expr {$net eq "inp" ? $ag1 : $ag2}]
+            gate_tap $pair $gx [set ${net}_y]
+            lappend gate_xs($net) $gx
         }
+        incr k
     }
-    hwire m3 [expr {-$edge}] [expr {[gate_x $pair 16] + 200}] $ag1 400
-    hwire m3 [expr {[gate_x $pair 3] - 200}] $edge $ag2 400
-    set x [ring_tap $pair left $arow 4]
-    hwire m3 $x -9720 $a1 400
-    vwire m4 $x $a1 $arow 400
-    via via3 $x $a1
-
-    # pmos row: output loads outside, bleeds in the middle, tail source and bias diodes
-    set prow 78800
-    set p1 73100
-    set p2 72400
-    set p3 71700
-    set pg1 84500
-    set pg2 85200
-    set m15 [mos sg13_lv_pmos M15 -52880 $prow 8000 500 11 top viagate 0]
-    set m16 [mos sg13_lv_pmos M16 52880 $prow 8000 500 11 top viagate 0]
-    set m6 [mos sg13_lv_pmos M6 -11260 $prow 8000 260 16 top]
-    set m17 [mos sg13_lv_pmos M17 0 $prow 8000 500 2 top viagate 0]
-    set m3 [mos sg13_lv_pmos M3 6460 $prow 8000 260 1 top]
-    set m5 [mos sg13_lv_pmos M5 9840 $prow 8000 500 1 top viagate 0]
-    set straps [dict create vdd $p1 outp $p2 outn $p2 tail $p2 xp $p2 bp_tail $p2 xn $p3 bp_load $p3]
-    set pattern {}
-    for {set k 0} {$k <= 11} {incr k} { lappend pattern [expr {$k % 2 ? "vdd" : "out"}] }
-    strap $m15 [string map {out outp} $pattern] $straps
-    strap $m16 [string map {out outn} [lreverse $pattern]] $straps
-    strap $m6 {vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd} $straps
-    strap $m17 {xp vdd xn} $straps
-    strap $m3 {bp_tail vdd} $straps
-    strap $m5 {bp_load vdd} $straps
-    hwire m3 [expr {-$edge}] $edge $p1 400
-    foreach dev [list $m15 $m16 $m17] {
-        gate_tap $dev [gate_x $dev [expr {[dict get $dev nf] / 2}]] $pg2
+    foreach net {inp inn} {
+        hwire m3 [expr {[tcl::mathfunc::min {*}$gate_xs($net)] - 200}] \
+            [expr {[tcl::mathfunc::max {*}$gate_xs($net)] + 200}] [set ${net}_y] 400
     }
-    gate_tap $m5 9840 $pg2
-    gate_tap $m6 [gate_x $m6 8] $pg1
-    gate_tap $m3 6460 $pg1
-    hwire m3 [expr {[gate_x $m6 8] - 200}] 20400 $pg1 400
-    hwire m3 [expr {[gate_x $m15 5] - 200}] [expr {[gate_x $m16 5] + 200}] $pg2 400
-    hwire m3 -48920 -34200 $p2 400
-    hwire m3 34200 48920 $p2 400
-    hwire m3 -3720 -680 $p2 400
-    hwire m3 680 1960 $p3 400
+    hwire m3 [ring_tap $pair left $tail_b1 3] [ring_tap $pair right $tail_b1 3] $tail_b1 400
 
-    # links between the rows on metal4
-    set links [list \
-        -34400 $cap_y $p2   34400 $cap_y $p2 \
-        -3520 $a2 $p2       1760 $a3 $p3 \
-        -1080 $n1 $a2       1080 $n3 $a3 \
-        -6780 $a1 $p2       6140 $p2 $pg1 \
-        9400 $p3 $pg2       20200 $n1 $pg1 \
-        42460 $n1 $pg2      11420 $n1 $ng3 \
-        -20000 $resistor_top $n1   20000 $resistor_top $n3]
-    foreach {x low high} $links {
+    # pmos row, tops aligned: second-stage sources outside, then the bleeds, the diodes and the tail
+    set row_a [expr {[dict get $pair ring_near] + 310 + 1800 + 310}]
+    set top [expr {$row_a + max($finger(source), $finger(tail)) + 2050}]
+    set diode_half [expr {max([half_width $size(load_diode)], [half_width $size(tail_diode)])}]
+    set x [expr {[half_width $size(tail)] + $gap + $diode_half}]
+    set m3 [sized sg13_lv_pmos M3 -$x [below $top $size(tail_diode)] $size(tail_diode) top]
+    set m5 [sized sg13_lv_pmos M5 $x [below $top $size(load_diode)] $size(load_diode) top viagate 0]
+    set x [expr {$x + $diode_half + $gap + [half_width $size(bleed)]}]
+    set m17 [sized sg13_lv_pmos M17 -$x [below $top $size(bleed)] $size(bleed) top viagate 0]
+    set m18 [sized sg13_lv_pmos M18 $x [below $top $size(bleed)] $size(bleed) top viagate 0]
+    set x [expr {$x + [half_width $size(bleed)] + $gap + [half_width $size(source)]}]
+    set m15 [sized sg13_lv_pmos M15 -$x [below $top $size(source)] $size(source) top viagate 0]
+    set m16 [sized sg13_lv_pmos M16 $x [below $top $size(source)] $size(source) top viagate 0]
+    set m6 [sized sg13_lv_pmos M6 0 [below $top $size(tail)] $size(tail) top]
+    rect nwell [expr {[dict get $m15 left] - 310}] [expr {$row_a - 310}] \
+        [expr {[dict get $m16 right] + 310}] [expr {$top + 310}]
+
+    # pmos straps near the gate side, where even the bleeds reach
+    set vdd_a [expr {[dict get $m6 near] - 300}]
+    set drain_a [expr {$vdd_a - 700}]
+    set source_nets {}
+    for {set k 0} {$k <= [lindex $size(source) 2]} {incr k} {
+        lappend source_nets [expr {$k % 2 ? "vdd" : "out"}]
+    }
+    set tail_nets {}
+    for {set k 0} {$k <= [lindex $size(tail) 2]} {incr k} {
+        lappend tail_nets [expr {$k % 2 ? "tail" : "vdd"}]
+    }
+    set m15_nets [string map {out outp} $source_nets]
+    set m16_nets [string map {out outn} [lreverse $source_nets]]
+    set straps [dict create vdd $vdd_a]
+    foreach net {outp outn xp xn tail bp_tail bp_load} { dict set straps $net $drain_a }
+    foreach {dev nets} [list $m15 $m15_nets $m16 $m16_nets $m17 {vdd xp} $m18 {xn vdd} \
+            $m3 {bp_tail vdd} $m5 {vdd bp_load} $m6 $tail_nets] {
+        strap $dev $nets $straps
+    }
+    hwire m3 [ring_tap $m15 left $vdd_a 3] [ring_tap $m16 right $vdd_a 3] $vdd_a 400
+
+    # tracks on metal4, mirrored but for the supplies and the bias
+    set null_x [expr {1500 - [dict get $m15 left]}]
+    set out_x [expr {max([dict get $pair right] + 310, $null_x + 680) + 2520}]
+    set rail_x 16000
+    set first_x 11000
+    set in_x 8600
+    set tail_x 3000
+    set cmc_x [gate_x $loads 0]
+    set bp_tail_x [stripe_x $m2 1]
+    set ibias_x [stripe_x $m1 0]
+
+    # drain segments out to the tracks
+    segment $m15 $m15_nets outp $drain_a -$out_x
+    segment $m16 $m16_nets outn $drain_a $out_x
+    segment $m17 {vdd xp} xp $drain_a -$first_x
+    segment $m18 {xn vdd} xn $drain_a $first_x
+    segment $m13 $outp_nets outp $xp_c -$out_x
+    segment $m14 $outn_nets outn $xp_c $out_x
+
+    # gate lines
+    set pg1 [expr {$top + 625}]
+    set pg2 [expr {$pg1 + 700}]
+    set stage_gate [expr {$pair_low - 775}]
+    set cmc_gate [expr {$pair_low - 75}]
+    set k [expr {[lindex $size(source) 2] / 2}]
+    foreach {dev gx} [list $m15 [gate_x $m15 $k] $m16 [gate_x $m16 [expr {[lindex $size(source) 2] - 1 - $k}]] \
+            $m17 [gate_x $m17 0] $m18 [gate_x $m18 0] $m5 [gate_x $m5 0]] {
+        gate_tap $dev $gx $pg2
+        lappend pg2_xs $gx
+    }
+    gate_tap $m3 [gate_x $m3 0] $pg1
+    gate_tap $m6 [gate_x $m6 [expr {[lindex $size(tail) 2] / 2}]] $pg1
+    hwire m3 [expr {[tcl::mathfunc::min {*}$pg2_xs] - 200}] [expr {[tcl::mathfunc::max {*}$pg2_xs] + 200}] $pg2 400
+    hwire m3 [expr {[stripe_x $m3 0] - 200}] [expr {$bp_tail_x + 200}] $pg1 400
+    set k [expr {[lindex $size(stage) 2] / 2}]
+    gate_tap $m13 [gate_x $m13 $k] $stage_gate
+    gate_tap $m14 [gate_x $m14 [expr {[lindex $size(stage) 2] - 1 - $k}]] $stage_gate
+    hwire m3 [expr {[gate_x $m13 $k] - 200}] [expr {200 - $first_x}] $stage_gate 400
+    hwire m3 [expr {$first_x - 200}] [expr {[gate_x $m14 [expr {[lindex $size(stage) 2] - 1 - $k}]] + 200}] $stage_gate 400
+    gate_tap $loads $cmc_x $cmc_gate
+
+    # nulling resistors beside the pmos row, their first-stage ends on metal3 to the tracks
+    lassign $null w l
+    set null_low [expr {$drain_a + 750 - $l - 480}]
+    foreach {name side} {R1 -1 R2 1} {
+        set x [expr {$side * $null_x}]
+        lassign [resistor $name $x [expr {$null_low + $l / 2 + 240}] $w $l] high low
+        stack $x $low 2 3
+        stack $x $high 2 4
+        hwire m3 $x [expr {$side * $first_x}] $low 400
+        set zero($side) $high
+    }
+
+    # Miller capacitors, bottom plates tabbed onto the output tracks, top plates on topmetal1
+    # over the top corners of the core down to the resistors
+    set cap_low 1600
+    set cap_y [expr {$cap_low + 600 + $miller / 2}]
+    set island [expr {$pg2 + 3800}]
+    set inner [expr {$out_x + 1000}]
+    foreach {name side} {C1 -1 C2 1} {
+        set most [expr {$miller / 1000.0}]
+        mim $name [expr {$side * ($inner + $miller / 2)}] $cap_y $miller wmax $most lmax $most
+        hwire m5 [expr {$side * ($inner - 400)}] [expr {$side * ($out_x - 500)}] $cap_y 1000
+        via via4 [expr {$side * $out_x}] $cap_y
+        set x [expr {$side * $null_x}]
+        hwire m6 [expr {$side * ($inner + 1400)}] [expr {$x - $side * 1000}] $island 2000
+        rect m5 [expr {$x - 600}] [expr {$island - 600}] [expr {$x + 600}] [expr {$island + 600}]
+        rect via5 [expr {$x - 310}] [expr {$island - 310}] [expr {$x + 310}] [expr {$island + 310}]
+        via via4 $x $island
+        vwire m4 $x $zero($side) $island 400
+    }
+    set edge [expr {$inner + $miller + 600}]
+    set ota_top [expr {$cap_low + $miller + 1200}]
+
+    # links: x, from, to, then the via3 landings
+    foreach {x low high landings} [list \
+        -$out_x $xp_c $ota_top [list $xp_c $drain_a] \
+        $out_x $xp_c $ota_top [list $xp_c $drain_a] \
+        -$first_x $xp_c $drain_a [list $xp_c $stage_gate $xp_b $null_low $drain_a] \
+        $first_x $xn_c $drain_a [list $xn_c $stage_gate $xn_b $null_low $drain_a] \
+        -$tail_x $tail_b2 $drain_a [list $tail_b2 $tail_b1 $drain_a] \
+        $tail_x $tail_b2 $drain_a [list $tail_b2 $tail_b1 $drain_a] \
+        -$in_x 0 $inp_y [list $inp_y] \
+        $in_x 0 $inn_y [list $inn_y] \
+        -$rail_x $ibias_y $vdd_a [list $ibias_y $vdd_a] \
+        $rail_x 0 $vss_c [list $vss_b $vss_c] \
+        $cmc_x $cmc_y $cmc_gate [list $cmc_y $cmc_gate] \
+        0 $pad_b $pg2 [list $pg2] \
+        $bp_tail_x $pad_b $pg1 [list $pg1] \
+        $ibias_x $ibias_y $pad_b [list $ibias_y] \
+        [stripe_x $m3 0] $drain_a $pg1 [list $drain_a $pg1] \
+        [stripe_x $m5 1] $drain_a $pg2 [list $drain_a $pg2]] {
         vwire m4 $x $low $high 400
-        if {$low != $cap_y && $low != $resistor_top} { via via3 $x $low }
-        via via3 $x $high
-    }
-    foreach {x y} [list -34400 $n1 34400 $n1 -1080 $ng1 1080 $ng1] {
-        via via3 $x $y
+        foreach y $landings { via via3 $x $y }
     }
 
     # wells and substrate ties
-    foreach {a b} [list $m15 $m6 $m6 $m17 $m17 $m3 $m3 $m5 $m5 $m16] {
-        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $prow 500
+    set join [expr {([dict get $m17 ring_far] + [dict get $m17 ring_near]) / 2}]
+    foreach {a b} [list $m15 $m17 $m17 $m3 $m3 $m6 $m6 $m5 $m5 $m18 $m18 $m16] {
+        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $join 500
     }
-    set x [ring_tap $m15 left $prow 4]
-    vwire m4 $x $p1 $prow 400
-    via via3 $x $p1
-    foreach {a b} [list $m13 $bleeds $bleeds $loads $loads $m1 $m1 $m2 $m2 $m14 $m14 $m4] {
-        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $nrow 500
+    set join [expr {[dict get $loads ring_far] + 1000}]
+    foreach {a b} [list $m13 $loads $loads $m14] {
+        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $join 500
     }
-    set x [ring_tap $m13 left $nrow 3]
-    vwire m3 $x $n2 $nrow 400
+    foreach {a b} [list $m1 $m4 $m4 $m2] {
+        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] [below $bias_high $size(load_bias)] 500
+    }
+    vwire m1 -1500 [expr {$bias_high - 150}] [expr {[dict get $loads ring_far] + 150}] 500
+    hwire m3 [ring_tap $m13 left $vss_b 3] [stripe_x $m13 0] $vss_b 400
+    hwire m3 [stripe_x $m14 [lindex $size(stage) 2]] [ring_tap $m14 right $vss_b 3] $vss_b 400
 
-    pin inp m3 [expr {-$edge}] [expr {$ag1 - 200}] [expr {500 - $edge}] [expr {$ag1 + 200}]
-    pin inn m3 [expr {$edge - 500}] [expr {$ag2 - 200}] $edge [expr {$ag2 + 200}]
-    pin outp m4 -34600 [expr {$cap_y - 200}] -34200 [expr {$cap_y + 200}]
-    pin outn m4 34200 [expr {$cap_y - 200}] 34600 [expr {$cap_y + 200}]
-    pin cmc m3 [expr {-$edge}] [expr {$ng2 - 200}] [expr {500 - $edge}] [expr {$ng2 + 200}]
-    pin ibias m3 [expr {$edge - 500}] [expr {$ng3 - 200}] $edge [expr {$ng3 + 200}]
-    pin vdd m3 [expr {-$edge}] [expr {$p1 - 200}] [expr {500 - $edge}] [expr {$p1 + 200}]
-    pin vss m3 [expr {-$edge}] [expr {$n2 - 200}] [expr {500 - $edge}] [expr {$n2 + 200}]
+    # lanes: vdd and cmc west under C1, ibias east under C2
+    hwire m3 [expr {$ibias_x - 200}] $edge $ibias_y 400
+    hwire m3 -$edge [expr {200 - $rail_x}] $ibias_y 400
+    hwire m3 -$edge [expr {$cmc_x + 200}] $cmc_y 400
+
+    pin inp m4 [expr {-$in_x - 200}] 0 [expr {200 - $in_x}] 400
+    pin inn m4 [expr {$in_x - 200}] 0 [expr {$in_x + 200}] 400
+    pin vss m4 [expr {$rail_x - 200}] 0 [expr {$rail_x + 200}] 400
+    pin outp m4 [expr {-$out_x - 200}] [expr {$ota_top - 400}] [expr {200 - $out_x}] $ota_top
+    pin outn m4 [expr {$out_x - 200}] [expr {$ota_top - 400}] [expr {$out_x + 200}] $ota_top
+    pin cmc m3 -$edge [expr {$cmc_y - 200}] [expr {500 - $edge}] [expr {$cmc_y + 200}]
+    pin vdd m3 -$edge [expr {$ibias_y - 200}] [expr {500 - $edge}] [expr {$ibias_y + 200}]
+    pin ibias m3 [expr {$edge - 500}] [expr {$ibias_y - 200}] $edge [expr {$ibias_y + 200}]
+
+    # port positions for the level above
+    dict create edge $edge top $ota_top in_x $in_x rail_x $rail_x out_x $out_x cmc_y $cmc_y vdd_y $ibias_y
 }
 
 # Magic leaves EXTBlock (111/0) off its rppd, so add it to the written GDS:

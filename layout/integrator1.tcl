@@ -187,14 +187,15 @@ gds write [file join $out caps1.gds]
 
 # active cells
 foreach cell {switches1 cmfb1 ota1} {
-    draw_$cell
+    set ports($cell) [draw_$cell]
 }
 
-# integrator1: cmfb1 turned over on the west, then ota1, switches1 under the top buses, caps1
-set caps_x 176000
-set cmc_x 31000
-set vss_x 32500
-set top [expr {$bus_y(vss) + $tm1_bus / 2}]
+# integrator1: cmfb1 turned over on the west under switches1, caps1 beside it and ota1 across the top
+set caps_x 33000
+set cmc_x 30500
+set vdd_x 31800
+set vss_x 25500
+set upper [expr {$bus_y(vss) + $tm1_bus / 2 + 1000}]
 
 proc place {cell x y args} {
     area $x $y $x $y
@@ -224,67 +225,72 @@ proc rise {x y1 y2} {
 }
 
 proc bus {name west} {
-    hwire m6 $west [expr {$::caps_x + 1000}] $::bus_y($name) 1640
+    hwire m6 [expr {$west - 820}] [expr {$::caps_x + 1000}] $::bus_y($name) 1640
+}
+
+proc bus_pin {name x} {
+    pin $name m6 [expr {$x - 820}] [expr {$::bus_y($name) - 820}] [expr {$x + 820}] [expr {$::bus_y($name) + 820}]
 }
 
 load integrator1
 place caps1 $caps_x 0
-place cmfb1 29800 175350 180
-place ota1 94110 92000
-place switches1 164590 142280
+place cmfb1 29800 160350 180
+place switches1 10200 $upper
+set ota $ports(ota1)
+place ota1 [expr {$caps_x + $east - [dict get $ota edge]}] $upper
+set top [expr {$upper + [dict get $ota top]}]
 
-# summing nodes: ota1 inputs side by side, switches1 taps mirrored about its middle
-lassign [at ota1 4000 70300] px py
-rise $px $py $bus_y(sum_p)
-bus sum_p $px
-pin sum_p m6 [expr {$px - 820}] [expr {$bus_y(sum_p) - 820}] [expr {$px + 820}] [expr {$bus_y(sum_p) + 820}]
-lassign [at ota1 3000 71000] px py
-rise $px $py $bus_y(sum_n)
-bus sum_n $px
-pin sum_n m6 [expr {$px - 820}] [expr {$bus_y(sum_n) - 820}] [expr {$px + 820}] [expr {$bus_y(sum_n) + 820}]
+# summing nodes: ota1 inputs straight down onto their buses, switches1 taps from the west
+foreach {name sign} {sum_p -1 sum_n 1} {
+    lassign [at ota1 [expr {$sign * [dict get $ota in_x]}] 0] px py
+    vwire m4 $px $bus_y($name) $py 400
+    topvia $px $bus_y($name)
+    bus_pin $name $px
+}
 foreach {name dx} {sum_p -6000 sum_n 6000} {
     lassign [at switches1 $dx 23380] px py
     via via2 $px $py
     rise $px $py $bus_y($name)
+    bus $name $px
 }
 
 # hold nodes
-foreach {name dx} {hold_p -9950 hold_n 9950} {
+foreach {name dx} {hold_p -7700 hold_n 8300} {
     lassign [at switches1 $dx 24300] px py
     rise $px $py $bus_y($name)
     bus $name $px
 }
 
-# ground: caps1's bus carried west over switches1 and ota1 to the cmfb1 side
+# ground: ota1 straight down, switches1 and cmfb1 onto the bus carried west
+lassign [at ota1 [dict get $ota rail_x] 0] px py
+vwire m4 $px $bus_y(vss) $py 400
+topvia $px $bus_y(vss)
 lassign [at switches1 0 26550] px py
 stack $px $py 1 3
 rise $px $py $bus_y(vss)
-lassign [at cmfb1 250 2600] px py
-hwire m3 $px [expr {$vss_x + 200}] $py 400
-via via3 $vss_x $py
-lassign [at ota1 -58530 43700] px py
-hwire m3 [expr {$vss_x - 200}] $px $py 400
+bus vss $px
+set py [lindex [at cmfb1 0 2600] 1]
 rise $vss_x $py $bus_y(vss)
-bus vss $vss_x
-pin vss m6 [expr {$vss_x - 820}] [expr {$bus_y(vss) - 820}] [expr {$vss_x + 820}] [expr {$bus_y(vss) + 820}]
+bus_pin vss $vss_x
 
-# supply: metal5 over cmfb1 onto the well tie of ota1
-lassign [at cmfb1 28600 9400] px py
+# supply: metal5 over cmfb1, then metal4 up the gap beside caps1 to the supply lane of ota1
+lassign [at cmfb1 26300 9400] px py
 stack $px $py 3 5
-lassign [at ota1 -58560 73100] east
-hwire m5 $px $east $py 600
-via via4 $east $py
+hwire m5 $px $vdd_x $py 600
+via via4 $vdd_x $py
+lassign [at ota1 0 [dict get $ota vdd_y]] x2 y2
+vwire m4 $vdd_x $py $y2 400
+via via3 $vdd_x $y2
 pin vdd m3 {*}[at cmfb1 29800 9200] {*}[at cmfb1 29300 9600]
 pin icm m3 {*}[at cmfb1 29800 8500] {*}[at cmfb1 29300 8900]
 
-# common-mode control
+# common-mode control, beside it
 lassign [at cmfb1 250 9400] x1 y1
-lassign [at ota1 -58530 53500] x2 y2
+lassign [at ota1 0 [dict get $ota cmc_y]] x2 y2
 hwire m3 $x1 [expr {$cmc_x + 200}] $y1 400
 via via3 $cmc_x $y1
-vwire m4 $cmc_x $y2 $y1 400
+vwire m4 $cmc_x $y1 $y2 400
 via via3 $cmc_x $y2
-hwire m3 [expr {$cmc_x - 200}] $x2 $y2 400
 
 # cmfb1 clocks and reference, on metal5 to the west edge. vrefcm steps north first to clear
 # the metal5 tabs of the sense capacitors.
@@ -299,7 +305,7 @@ foreach {name dy} {phi1 131425 phi2 137925 vrefcm 18900} {
 }
 pin vx m3 {*}[at cmfb1 29800 132600] {*}[at cmfb1 29300 133000]
 
-# outputs: caps1's buses carried west to cmfb1, switches1 dropping onto them
+# outputs: caps1's buses carried west to the foot of cmfb1's sense resistors
 foreach {name dx} {outp 23000 outn 29000} {
     lassign [at cmfb1 $dx 159980] px py
     vwire m4 $px $bus_y($name) $py 400
@@ -307,24 +313,27 @@ foreach {name dx} {outp 23000 outn 29000} {
     hwire m3 [expr {$px - 400}] [expr {$caps_x + 1000}] $bus_y($name) $m3_bus
     pin $name m3 [expr {$px - 400}] [expr {$bus_y($name) - $m3_bus / 2}] [expr {$px + 600}] [expr {$bus_y($name) + $m3_bus / 2}]
 }
-foreach {name dx} {outn -9950 outp 9950} {
-    lassign [at switches1 $dx 7300] px py
-    via via3 $px $py
-    vwire m4 $px $bus_y($name) $py 400
-    via via3 $px $bus_y($name)
-}
 
-# ota1 outputs and bias, and the switch clocks, on metal4 to the south and north edges
-foreach {name dx dy} {ota_outp -34400 16000 ota_outn 34400 16000 ibias 45000 54200} {
-    lassign [at ota1 $dx $dy] px py
-    if {$name eq "ibias"} { via via3 $px $py }
-    vwire m4 $px 0 $py 400
-    pin $name m4 [expr {$px - 200}] 0 [expr {$px + 200}] 1000
-}
-lassign [at switches1 0 500] px py
+# switches1 outputs down to the capacitor ends of the sense resistors: outn onto the metal4
+# riser of cmfb1, outp onto its metal3 line
+set low [lindex [at cmfb1 0 32900] 1]
+lassign [at switches1 -9400 7300] px py
 via via3 $px $py
-vwire m4 $px 0 $py 400
-pin phi2e m4 [expr {$px - 200}] 0 [expr {$px + 200}] 1000
+vwire m4 $px $low $py 400
+lassign [at switches1 9950 7300] px py
+via via3 $px $py
+vwire m4 $px $low $py 400
+via via3 $px $low
+
+# ota1 outputs on the north edge, bias on the east edge, switch clocks on the west and north edges
+foreach {name sign} {ota_outp -1 ota_outn 1} {
+    lassign [at ota1 [expr {$sign * [dict get $ota out_x]}] [dict get $ota top]] px py
+    pin $name m4 [expr {$px - 200}] [expr {$py - 1000}] [expr {$px + 200}] $py
+}
+lassign [at ota1 [dict get $ota edge] [dict get $ota vdd_y]] px py
+pin ibias m3 [expr {$px - 1000}] [expr {$py - 200}] $px [expr {$py + 200}]
+lassign [at switches1 -10200 500] px py
+pin phi2e m3 $px [expr {$py - 200}] [expr {$px + 500}] [expr {$py + 200}]
 lassign [at switches1 -2500 29280] px py
 via via3 $px $py
 vwire m4 $px $py $top 400
