@@ -104,11 +104,11 @@ C {lab_pin.sym} 760 440 0 0 {name=l62 lab=bp_load}
 C {lab_pin.sym} 800 470 0 1 {name=l63 lab=outn}
 C {lab_pin.sym} 800 440 0 1 {name=l64 lab=vdd}
 T {second-stage load: matched to M15} 720 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=R1 w=1e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=R1 w=1e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 410 0 0 {name=l65 lab=xp}
 C {lab_pin.sym} 1040 470 0 0 {name=l66 lab=zp}
-T {nulling resistor: zero on the second-stage pole} 980 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=R2 w=1e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {nulling resistor: left-half-plane zero near the second-stage pole; 4.5 um trades settling at the slow corner against noise} 980 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=R2 w=1e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 410 0 0 {name=l67 lab=xn}
 C {lab_pin.sym} 1300 470 0 0 {name=l68 lab=zn}
 T {nulling resistor: matched to R1} 1240 490 0 0 0.2 0.2 {}

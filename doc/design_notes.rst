@@ -695,9 +695,56 @@ attempt.
 Settling at the slow corner
 ---------------------------
 
-The step error at the slow corner is -0.71% for integrator 1 and -0.52% for integrator 2 (settling
-bench), inside the own rows' 1% but over the 0.2% aimed at. At ss, -40 C, 1.08 V the bias lines
-give 0.56 of their tt current, so the second stage slews the Miller capacitor and the load at
-about 18 V/us. With 18% more second-stage current the errors were -0.50% and -0.32%, at 160 uA
-more supply current than the 1.74 mA that the tone bench reads at tt. A 60 um second stage gave
--0.44% and -0.27%, with the costs in the entry above. Both stay open.
+On the schematic the step error at the slow corner was -0.71% for integrator 1 and -0.52% for
+integrator 2 (settling bench), inside the own rows' 1% but over the 0.2% aimed at. At ss, -40 C,
+1.08 V the bias lines give 0.56 of their tt current. With 18% more second-stage current the errors
+were -0.50% and -0.32%, at 160 uA more supply current than the 1.74 mA that the tone bench reads
+at tt, and a 60 um second stage gave -0.44% and -0.27% with the costs of the entry above.
+
+The clean-clone CI of commit 29ca14c, with integrator 1 extracted, then failed settle_int1 at the
+slow corner with -1.13% (integrator 2 -0.83%): the drawn core's wiring lowers the amplify loop's
+margin at slow to 60.6 degrees, and the two loops of the ORST chain ring. The nulling resistors
+of 3.5 um put their zero too far above the second-stage pole. Longer ones add margin and
+settle faster, but their thermal noise reaches the sampled outputs (settling bench at slow, noise
+bench at tt and fast, integrator 1 extracted, working copies of 29ca14c with both OTAs and the
+drawn core changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - nulling resistor length (um)
+     - step error at slow, integrator 1 and 2 (%)
+     - noise at tt and fast, 125 C (uVrms)
+   * - 3.5
+     - -1.13, -0.83
+     - 255.9, 274.2
+   * - 4.0
+     - -0.62, -0.36
+     - 261.5, 280.5
+   * - 4.5
+     - -0.29, -0.11
+     - 268.8, 288.4
+   * - 5.0
+     - -0.12, -0.03
+     - 277.2, 297.5
+   * - 5.5
+     - -0.06, -0.11
+     -
+   * - 7.0
+     - -0.36, -1.00
+     -
+
+The nulling resistors are now 4.5 um (about 1.2 kohm), which keeps the settling error at slow
+within a third of the own row and the noise at fast 4% under the specification's 300 uVrms. The
+0.2% aim at slow and the 270 uVrms budget at fast stay open: both want a bias whose lines spread
+less over the corners, so that the slow corner keeps its crossover without a larger zero.
+
+Extracted transistor count of the drawn core
+--------------------------------------------
+
+The drawn core with the low-noise OTA extracts to 140 transistors against the 134 of the first
+core: ota1 106, cmfb1 13 and switches1 21 (`signoff extract signoff/integrator1.toml integrator1`
+on commit 2dc5eef). Every extracted finger is simulated alone, so wide devices are drawn in few
+fingers, but no finger may exceed 12 um (entry above): the input pair alone needs 48 fingers and
+two dummies, and the tail 16. Single fingers for the cmfb pair and the OTA's bias devices would
+reach about 136 and lose the cmfb pair's interdigitation, so the count stays open.

@@ -84,12 +84,15 @@ def run(deck, name, params=None):
 
 
 def run_deck(path, folder, name):
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice's notes on stderr can land inside a half-written echo line of stdout, so the two
+    # streams go to files of their own and figures are read from stdout alone
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=err)
     text = (folder / f"{name}.log").read_text()
+    notes = (folder / f"{name}.err").read_text()
     if result.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exited {result.returncode}, see {folder / name}.log")
-    fatal = [line for line in text.splitlines()
+        raise SimulationError(f"{path}: ngspice exited {result.returncode}, see {folder / name}.log and .err")
+    fatal = [line for line in (text + "\n" + notes).splitlines()
              if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.IGNORECASE)]
     if fatal:
         raise SimulationError(f"{path}: {fatal[0].strip()}")

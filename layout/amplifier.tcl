@@ -466,7 +466,7 @@ proc draw_ota1 {} {
     set size(bias_diode) {4000 2000 1}
     set size(tail_bias) {4000 2000 1}
     set size(load_bias) {8000 2000 2}
-    set null {1000 3500}
+    set null {1000 4500}
     set miller 51600
     set gap 500
 
