@@ -339,14 +339,14 @@ proc draw_cmfb1 {} {
     set g1 18200
     set g2 18900
     set pair [mos sg13_lv_pmos M5 4000 $prow 4000 260 4 top conn_gates 0]
-    set m4 [mos sg13_lv_pmos M4 9480 $prow 4000 260 2 top]
+    set m4 [mos sg13_lv_pmos M4 9480 $prow 2000 260 4 top]
     set m3 [mos sg13_lv_pmos M3 13000 $prow 2000 260 1 top]
     strap $pair {cmc ctail cmr ctail cmc} [dict create cmc $p1 ctail $p2 cmr $p3]
-    strap $m4 {vdd ctail vdd} [dict create vdd $p1 ctail $p2]
+    strap $m4 {vdd ctail vdd ctail vdd} [dict create vdd $p1 ctail $p2]
     strap $m3 {bp vdd} [dict create bp $p3 vdd $p1]
     foreach k {0 3} { gate_tap $pair [gate_x $pair $k] $g1 }
     foreach k {1 2} { gate_tap $pair [gate_x $pair $k] $g2 }
-    gate_tap $m4 [gate_x $m4 1] $g1
+    gate_tap $m4 [gate_x $m4 2] $g1
     gate_tap $m3 [gate_x $m3 0] $g1
     hwire m3 [expr {[gate_x $pair 0] - 200}] [expr {[gate_x $pair 3] + 200}] $g1 400
     hwire m3 0 [expr {[gate_x $pair 2] + 200}] $g2 400
