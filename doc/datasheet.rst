@@ -29,7 +29,11 @@ Block diagram
 Each integrator is a two-stage Miller OTA with its own switched CMFB, a reset network (an rppd
 resistor in series with an NMOS switch from each output to the opposite summing node, and one
 across the summing nodes) and the switch S1, which joins the summing node to the floating plate
-of CI while the integrator amplifies. The beta-multiplier bias feeds four 10 uA lines, one for each
+of CI while the integrator amplifies. The OTA is sized for noise: a weak-inversion PMOS pair of
+288/0.5 um a side on a 260 uA tail (2.5 mS at 125 C), 4 pF Miller capacitors with 1.2 kohm nulling
+resistors, and second-stage sources of 1 um length at 220 uA a side. Its whole first-stage load is
+under the CMFB, which mirrors a 20 uA diode into it, and a 5 uA bleed into each first-stage node
+keeps a start with both outputs high from holding. The beta-multiplier bias feeds four 10 uA lines, one for each
 OTA and one for each CMFB. The cmref ladders give the common-mode references.
 
 Ports
@@ -113,7 +117,7 @@ Clock phases over one period, in the order of their edges::
    phi1     ______________________________________/-----------------------------\___
    phi1e    ______________________________________/----------------------------\____
 
-.. list-table:: Clock generator timing (sign-off run of commit 3990673, every corner)
+.. list-table:: Clock generator timing (sign-off run of commit 31d0589, every corner)
    :header-rows: 1
 
    * - interval
@@ -151,17 +155,17 @@ Levels
    * - full scale
      - 0.8 Vpp differential
    * - supply current at 1.2 V, 27 C
-     - 1.35 mA
+     - 1.74 mA
 
 Electrical characteristics
 --------------------------
 
 The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
-fast (ff, 1.32 V, 125 C, bcs). Transistor figures come from the sign-off run of commit 3990673
-(`make test` on a clean clone, 2026-12-20, 15:00 to 16:21 UTC), with integrator 1 drawn and
-simulated extracted (capacitance only) and the rest of the filter from its schematics. The circuit
-has not changed since that run. Model and noise figures come from `signoff sim` runs of the model
-and noise benches at each corner on 2026-12-20 from 19:26 UTC, with integrator 1 extracted.
+fast (ff, 1.32 V, 125 C, bcs). Every figure of this section comes from the sign-off run of commit
+31d0589 (`make test` on a clean clone), with integrator 1 drawn and simulated extracted
+(capacitance only) and the rest of the filter from its schematics. Model and noise figures come
+from the model and noise benches of the same run, which simulate their blocks through the run's
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -175,114 +179,114 @@ and noise benches at each corner on 2026-12-20 from 19:26 UTC, with integrator 1
      - status
    * - f3db (kHz)
      - 470 to 530
-     - 502.0
-     - 494.6
-     - 501.8
+     - 500.8
+     - 497.3
+     - 500.1
      - transistors
      - met
    * - function: DC gain of the impulse response (dB)
      - -1 to 1
+     - -0.30
      - -0.24
-     - -0.12
-     - -0.31
+     - -0.37
      - transistors
      - met
    * - function_tt: gain of the fs/64 tone (dB)
      - -0.5 to 0.5
-     - -0.30
+     - -0.34
      -
      -
      - transistors
      - met
    * - thd at -40 C (dBc)
      - at most -55
-     - -87.1
-     - -74.8
-     - -86.1
+     - -85.3
+     - -67.1
+     - -84.8
      - transistors
      - met
    * - thd at 125 C (dBc)
      - at most -55
-     - -69.9
-     - -65.9
-     - -73.6
+     - -67.2
+     - -66.7
+     - -68.7
      - transistors
      - met
    * - offset, sigma of 20 mismatch samples (mV)
      - at most 4
-     - 1.95
-     - 1.95
-     - 1.84
+     - 1.26
+     - 1.49
+     - 1.15
      - transistors
      - met
    * - noise at 125 C (uVrms, estimate)
      - at most 300
-     - 416
-     - 397
-     - 441
+     - 268.9
+     - 254.4
+     - 288.5
      - model
-     - missed
+     - met
    * - pm_int1_amplify (deg)
      - at least 55
-     - 67.5
-     - 60.5
-     - 66.3
+     - 76.6
+     - 68.7
+     - 74.6
      - transistors
      - met
    * - pm_int1_reset (deg)
      - at least 55
-     - 71.2
-     - 74.3
-     - 67.4
+     - 75.4
+     - 79.4
+     - 70.2
      - transistors
      - met
    * - pm_int2_amplify (deg)
      - at least 55
-     - 85.2
-     - 84.1
-     - 82.0
+     - 95.6
+     - 96.0
+     - 90.6
      - transistors
      - met
    * - pm_int2_reset (deg)
      - at least 55
+     - 94.2
+     - 99.0
      - 87.5
-     - 91.6
-     - 83.6
      - transistors
      - met
    * - cm_pm_int1_amplify (deg)
      - at least 55
-     - 64.0
-     - 71.5
-     - 57.1
+     - 75.7
+     - 80.9
+     - 68.5
      - transistors
      - met
    * - cm_pm_int1_reset (deg)
      - at least 55
-     - 62.3
-     - 67.3
-     - 55.3
+     - 72.9
+     - 77.0
+     - 65.6
      - transistors
      - met
    * - cm_pm_int2_amplify (deg)
      - at least 55
-     - 64.8
-     - 69.6
-     - 58.8
+     - 76.3
+     - 80.3
+     - 69.3
      - transistors
      - met
    * - cm_pm_int2_reset (deg)
      - at least 55
-     - 63.0
-     - 67.6
-     - 56.5
+     - 73.5
+     - 77.7
+     - 66.1
      - transistors
      - met
    * - startup_cm, 1 us and 10 us ramps (us)
      - at most 3
-     - 0.15, 0.45
+     - 0.25, 0.75
      - 0.15, 0.00
-     - 0.23, 1.27
+     - 0.33, 1.77
      - transistors
      - met
    * - startup_bias, 1 us and 10 us ramps (us)
@@ -294,32 +298,32 @@ and noise benches at each corner on 2026-12-20 from 19:26 UTC, with integrator 1
      - met
    * - supply_current at 1.2 V, 27 C (mA)
      - at most 1.8
-     - 1.35
+     - 1.74
      -
      -
      - transistors
      - met
    * - model_f3db: model against transistors (%)
      - at most 3
-     - -0.96
-     - -0.38
-     - -1.03
+     - -0.57
+     - 0.18
+     - -0.59
      - model
      - met
    * - thd_stretch (dBc)
      - at most -65
-     - -83.7
+     - -81.7
      -
      -
      - transistors
      - met (stretch)
    * - sndr_stretch: model SNDR at 0.8 Vpp (dB)
      - at least 60
-     - 57.8
-     - 59.2
-     - 56.1
+     - 61.5
+     - 62.9
+     - 59.7
      - model
-     - missed (stretch)
+     - missed at fast (stretch)
 
 The drawn core of integrator 1 has zero DRC errors and matches its schematic in LVS (sign-off run
 of commit 3990673). It measures 323.7 x 177.9 um. THD at the crossed corners (ss, ff, sf and fs at
@@ -373,9 +377,10 @@ of that error in the state. Each term comes from a simulation at the corner of t
    * - kT/C
      - C11's plate, sampled twice a cycle by switches outside any OTA loop
 
-The noise of the amplify phase at the output and across CI comes from the same OTA noise and is
-drawn together. The other terms are drawn independently, because .noise gives no cross-spectra.
-Cinj1's driver noise is common mode and is left out. The ADC's own kT/C is not the filter's and is
+Terms that come from one OTA in one phase (the output and CI in the amplify phase, the output and
+the summing node in reset) are correlated. .noise gives no cross-spectra, so the noise bench runs
+.noise once more on the sum and once on the difference of each such pair of probes, and draws the
+pair with its covariance, var(a + b) - var(a - b) = 4 cov(a, b). Cinj1's driver noise is common mode and is left out. The ADC's own kT/C is not the filter's and is
 left out.
 
 The noise figure is an estimate: .noise of each held clock phase, each sample taken as white from
@@ -385,7 +390,7 @@ resistors make thermal noise in .noise. Counting the OTA's 1/f noise in full in 
 where the reset stores part of it, errs high.
 
 The model bench runs the capacitor, step, block and impulse simulations at its corner and prints
-the model's terms with its figures (model bench runs from 19:26 UTC, integrator 1 extracted):
+the model's terms with its figures (sign-off run of commit 31d0589, integrator 1 extracted):
 
 .. list-table::
    :header-rows: 1
@@ -395,100 +400,142 @@ the model's terms with its figures (model bench runs from 19:26 UTC, integrator 
      - slow
      - fast
    * - OTA DC gain, integrator 1 and 2 (dB)
-     - 53.6, 53.6
-     - 54.4, 54.3
-     - 49.9, 49.8
+     - 57.3, 57.2
+     - 58.5, 58.4
+     - 53.3, 53.0
    * - step error of the transistors, integrator 1 and 2 (%)
-     - -0.01, -0.01
-     - -0.35, -0.10
-     - -0.01, -0.02
+     - 0.01, 0.01
+     - -0.34, -0.14
+     - -0.00, -0.00
    * - the model's settling error, integrator 1 and 2 (% of the output short)
-     - 0.01, -0.01
-     - 0.35, -0.32
-     - 0.00, 0.01
+     - -0.00, -0.01
+     - 0.20, -0.21
+     - -0.00, -0.01
    * - common-mode step of the summing node, integrator 1 and 2 (mV)
-     - -4.0, -14.9
-     - -2.7, -12.4
-     - -5.1, -17.3
+     - -2.2, -14.9
+     - -2.8, -12.1
+     - -1.4, -16.8
    * - -3 dB frequency of the capacitors alone (kHz)
+     - 499.6
+     - 499.6
      - 499.7
-     - 499.7
-     - 499.8
    * - -3 dB frequency of the model (kHz)
-     - 497.3
-     - 495.7
-     - 496.4
+     - 498.0
+     - 498.2
+     - 497.1
    * - -3 dB frequency of the transistors, 40 cycles of the impulse (kHz)
-     - 502.1
-     - 497.6
-     - 501.6
+     - 500.8
+     - 497.3
+     - 500.1
    * - model_f3db (%)
-     - -0.96
-     - -0.38
-     - -1.03
+     - -0.57
+     - 0.18
+     - -0.59
    * - THD of the model without noise (dBc)
-     - -87.3
-     - -89.9
-     - -76.2
+     - -89.5
+     - -93.7
+     - -75.0
    * - SNDR of the model, 4096 cycles (dB)
-     - 57.8
-     - 59.2
-     - 56.1
+     - 61.5
+     - 62.9
+     - 59.7
 
-The reset residues are under 0.3% of either output at every corner. The model reads 0.4 to 1.0%
-below the transistors, although its capacitors alone give 499.7 kHz. The cause of the remaining
-difference has not been found. The model's SNDR is set by the noise terms below, so it misses the
-60 dB stretch row with the noise row.
+The reset residues are under 0.07% of either output at every corner. The model reads
+-0.59 to 0.18% from the transistors' -3 dB frequency. At the fast corner the
+OTA's DC gain falls to 53 dB, which sets the model's THD there.
 
 Noise
 -----
 
-Output noise at 125 C, each term's share at the output (noise bench runs from 19:26 UTC, model
-estimate, integrator 1 extracted):
+Output noise at 125 C, each term's share at the output in uVrms and the correlation of each pair
+(sign-off run of commit 31d0589, model estimate, integrator 1 extracted):
 
 .. list-table::
    :header-rows: 1
 
-   * - term (uVrms)
+   * - term
      - tt
      - slow
      - fast
-   * - integrator 1, amplify phase (output and CI together)
-     - 186.7
-     - 180.3
-     - 197.9
-   * - integrator 1, reset output
-     - 140.1
-     - 132.1
-     - 148.2
-   * - integrator 1, reset summing node
-     - 125.5
-     - 118.3
-     - 133.6
-   * - integrator 2, amplify phase (output and CI together)
-     - 250.0
-     - 238.7
-     - 265.1
-   * - integrator 2, reset output
-     - 140.5
-     - 132.3
-     - 149.2
-   * - integrator 2, reset summing node
-     - 136.3
-     - 130.3
-     - 142.8
+   * - integrator 1, amplify phase: output
+     - 103.9
+     - 104.2
+     - 106.4
+   * - integrator 1, amplify phase: CI
+     - 92.1
+     - 81.1
+     - 106.1
+   * - integrator 1, amplify phase, drawn together
+     - 133.1
+     - 127.1
+     - 143.6
+   * - correlation of those two
+     - 0.55
+     - 0.50
+     - 0.58
+   * - integrator 1, reset: output
+     - 105.4
+     - 97.6
+     - 112.6
+   * - integrator 1, reset: summing node
+     - 78.6
+     - 74.8
+     - 82.9
+   * - integrator 1, reset, drawn together
+     - 128.5
+     - 120.2
+     - 136.8
+   * - correlation of those two
+     - 0.31
+     - 0.31
+     - 0.30
+   * - integrator 2, amplify phase: output
+     - 158.4
+     - 151.1
+     - 169.2
+   * - integrator 2, amplify phase: CI
+     - 57.7
+     - 50.7
+     - 67.8
+   * - integrator 2, amplify phase, drawn together
+     - 167.5
+     - 158.7
+     - 180.8
+   * - correlation of those two
+     - 0.39
+     - 0.30
+     - 0.47
+   * - integrator 2, reset: output
+     - 95.8
+     - 89.2
+     - 102.3
+   * - integrator 2, reset: summing node
+     - 88.8
+     - 85.5
+     - 92.3
+   * - integrator 2, reset, drawn together
+     - 87.2
+     - 82.3
+     - 92.6
+   * - correlation of those two
+     - 0.66
+     - 0.66
+     - 0.65
    * - C11's plate, each of two samplings
-     - 34.5
-     - 32.9
-     - 36.3
+     - 34.6
+     - 33.0
+     - 36.4
    * - output_uvrms (limit 300)
-     - 416.4
-     - 396.9
-     - 441.1
+     - 268.9
+     - 254.4
+     - 288.5
 
-The OTAs set the noise. Integrator 2's amplify-phase noise reaches the ADC with no filtering,
-and every OTA's sampled noise is about five times that of its input pair (design notes, "Output
-noise above the specification").
+The OTAs set the noise. Integrator 2's amplify-phase noise reaches the ADC with no filtering. Each
+OTA's sampled noise goes as kT over the feedback factor times its Miller capacitance, times the
+excess of its other devices over the input pair (design notes, "Low-noise OTA" and the entries
+after it). The nulling resistors add to it: their length is a trade between settling at the slow
+corner and this row (design notes, "Settling at the slow corner"). A pair drawn together can
+share less than either of its terms alone, where the two reach the output with opposite signs.
 
 .. image:: noise_density.png
    :alt: output noise density of each held phase at tt, 125 C
@@ -496,7 +543,8 @@ noise above the specification").
 Curves
 ------
 
-`make plots` draws these with `python3 -m hokfilt.plot`. The committed ones come from these runs:
+`python3 -m hokfilt.plot` draws these. The committed ones come from these runs of the sign-off run
+of commit 31d0589:
 
 .. list-table::
    :header-rows: 1
@@ -504,16 +552,16 @@ Curves
    * - plot
      - run
    * - frequency response
-     - the response bench at tt in the sign-off run of commit 3990673 (transistors, integrator 1
-       extracted), the model bench at tt from 19:26 UTC (model), and the capacitor ratios
+     - the response bench and the model bench at tt (transistors, integrator 1 extracted, and
+       model) and the capacitor ratios
    * - tone spectrum
-     - the thd bench at tt in the sign-off run of commit 3990673 (transistors, 128 cycles)
+     - the thd bench at tt (transistors, 128 cycles)
    * - model spectrum
-     - the model bench at tt from 19:26 UTC: 4096 cycles with seeded noise
+     - the model bench at tt: 4096 cycles with seeded noise
    * - start-up
-     - the startup bench at tt, 1 us ramp, from 18:26 UTC (transistors, integrator 1 extracted)
+     - the startup bench at tt, 1 us ramp (transistors, integrator 1 extracted)
    * - noise density
-     - the noise bench at tt, 125 C, from 19:26 UTC: the eight held-phase outputs
+     - the noise bench at tt, 125 C: the eight held-phase outputs
 
 .. image:: response_tt.png
    :alt: frequency response at tt: transistors, model and ideal capacitor ratios

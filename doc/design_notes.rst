@@ -371,8 +371,9 @@ Crossed corners
 ---------------
 
 `make crossed` runs the clock generator and the tone at the crossed corners of
-`signoff/crossed.toml`, each at its own temperature, and writes `results/crossed.csv`. Passives
-are typical unless the corner names them. The clock generator figures below come from single
+`sweeps/crossed.toml`, each at its own temperature, and writes `results/crossed.csv`. Passives
+are typical unless the corner names them. The figures of this entry are the first-cut OTA's; the
+low-noise design's are in the entry "Crossed corners of the low-noise design". The clock generator figures below come from single
 runs of its bench (schematic, 05:10 to 05:20 UTC). The tone comes from `make crossed`: at
 ss_low_hot and ff_low_hot on the schematic (05:42 UTC, before the layout was drawn), at six other
 corners with integrator 1 extracted (08:30 to 09:20 UTC), and at the four corners at 1.32 V with sf
@@ -742,9 +743,73 @@ less over the corners, so that the slow corner keeps its crossover without a lar
 Extracted transistor count of the drawn core
 --------------------------------------------
 
-The drawn core with the low-noise OTA extracts to 140 transistors against the 134 of the first
-core: ota1 106, cmfb1 13 and switches1 21 (`signoff extract signoff/integrator1.toml integrator1`
-on commit 2dc5eef). Every extracted finger is simulated alone, so wide devices are drawn in few
+The drawn core with the low-noise OTA extracts to 142 transistors against the 134 of the first
+core: ota1 106, cmfb1 15 and switches1 21 (`signoff extract signoff/integrator1.toml integrator1`
+on commit 31d0589). Every extracted finger is simulated alone, so wide devices are drawn in few
 fingers, but no finger may exceed 12 um (entry above): the input pair alone needs 48 fingers and
-two dummies, and the tail 16. Single fingers for the cmfb pair and the OTA's bias devices would
-reach about 136 and lose the cmfb pair's interdigitation, so the count stays open.
+two dummies, and the tail 16. Mirrors keep their diodes' finger width (entry below). Single
+fingers for the cmfb pair would save two and lose its interdigitation, so the count stays open.
+
+Drawn cmfb1 tail in unlike fingers
+----------------------------------
+
+In the clean-clone CI of commit 1bcb0d3 the held output common mode of integrator 1, drawn and
+extracted, sat 23.6 mV below VOCM_A at fast, against 8.9 mV for integrator 2 from its schematic
+(stability bench). The drawn cmfb1 had its 40 uA tail in two 4 um fingers against the 2 um finger
+of its diode, which moved the tail current, and with it the current that the cmc diode carries at
+balance, at every corner; a schematic with those fingers gave the same 23.5 mV. The tail is drawn
+again in four 2 um fingers like its diode, and the drawn core's held levels then match the
+schematic's within 0.6 mV at every corner (+0.7, +7.8 and -9.0 mV at tt, slow and fast). The core
+extracts to 142 transistors with it.
+
+CI time
+-------
+
+The clean-clone CI of commit 31d0589 (`.ci/run` with an empty HOME, which calls `make test`) took
+29.1 minutes on 8 cores. Summed over its run folders (the time from each run's command file to its
+log), the runs take about 211 CPU-minutes. The same sum for the last clean-clone run of the first-cut
+OTA (commit 3990673, 79.3 minutes) was 548 CPU-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU-minutes, 3990673
+     - CPU-minutes, 31d0589
+   * - thd
+     - 7
+     - 208
+     - 70.4
+   * - offset
+     - 60
+     - 172
+     - 53.1
+   * - startup
+     - 6
+     - 97
+     - 35.1
+   * - response
+     - 3
+     - 50
+     - 9.3
+   * - model
+     - 3
+     - not built
+     - 18.0
+   * - the four faults
+     - 16
+     - about 1
+     - 13.0
+   * - settling, forced start, noise, clockgen, stability, hold
+     - 15
+     - under 15
+     - 11.8
+
+The response record was cut from 80 to 40 cycles after the impulse (502.1 against 502.0 kHz at tt
+on commit 9b17248, 40% less CPU time). The other records are unchanged, and every whole-filter
+run of the low-noise design takes less than half of the first cut's CPU time on the same machine.
+The extracted core has 142 transistors against 134, so the saving is not in the netlist's size.
+The low-noise OTAs' larger phase margins may let the step control take longer steps after each
+clock edge; that was not measured. Until it is, the figure is a measurement of this design, not
+a property of the benches, and each landing records it again.

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed against the specification before any circuit was drawn. Each finding below
 was worked as a concrete case, fixed in the plan, and given a test or run that covers it. The
 result column names the run that produced it and whether the figure comes from the schematic or
-the model.
+the model. R11 to R16 come from the review of the plan changed after the first transistor run, R17
+to R24 from the review of the plan changed for the low-noise OTA, and R25 to R29 from a review of
+that plan as the OTA was built (whole first-stage load under the CMFB, 20 uA cmc diode, 12 um
+fingers), by a reviewer who had only the specification and the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +30,7 @@ the model.
        8 ns, linear error measured per corner.
      - settle_int1 and settle_int2 rows at every corner; f3db and function rows at every corner;
        model_f3db row
-     - settle_int1 -0.01%, -0.35%, -0.01% and settle_int2 -0.01%, -0.10%, -0.02% at tt, slow and fast (sign-off runs of 07:32 and 15:00 UTC, integrator 1 extracted), met. The first design's -7.2% for integrator 2 at slow was its error against the one-cycle change of its sample, not against the sample (design notes). f3db 502.0, 494.6 and 501.8 kHz, met. The model, given each integrator's settling error from the settling bench's step, agrees with the transistors' -3 dB frequency within -0.96, -0.38 and -1.03% (model_f3db, model bench runs from 19:26 UTC), met.
+     - settle_int1 0.01, -0.34, -0.00% and settle_int2 0.01, -0.14, -0.00% at tt, slow and fast (sign-off run of commit 31d0589, integrator 1 extracted), met. f3db 500.8, 497.3, 500.1 kHz, met. The model, given each integrator's settling error from its step run, agrees with the transistors' -3 dB frequency within -0.57, 0.18, -0.59% (model_f3db, same run), met.
    * - R2
      - S1 hold-switch leakage at 125 C
      - In the hold S1 has its gate at 0 and its source near 0 V, so it conducts in subthreshold.
@@ -38,7 +41,7 @@ the model.
        in one hold at ff, 1.32 V, 125 C must stay under 0.03% of full-scale CI charge.
      - hold_int1 and hold_int2 rows at the fast corner, 1.08 V and 1.32 V; thd row at 125 C on
        every corner
-     - With the reset level at 0.32 VDD and S1 at 2 um: hold_int1 at most 0.0041% and hold_int2 at most 0.0193% (sign-off runs of 07:32 and 15:00 UTC, schematic switches), met. THD at 125 C -69.9, -65.9 and -73.6 dBc at tt, slow and fast (integrator 1 extracted), met.
+     - With the reset level at 0.32 VDD and S1 at 2 um: hold_int1 at most 0.0041% and hold_int2 at most 0.0193% (sign-off run of commit 31d0589, integrator 1 extracted, schematic switches), met. THD at 125 C -67.2, -66.7, -68.7 dBc at tt, slow and fast (same run), met.
    * - R3
      - PMOS input-pair headroom at the slow corner, and a latched start
      - At ss, -40 C, 1.08 V a short-channel pair saturates only 30 to 110 mV above VOCM_R. With
@@ -49,7 +52,7 @@ the model.
        VOCM_R + 0.15 V at the slow corner, CMFB controlling enough load current.
      - startup rows (1 us and 10 us ramps) at every corner; recover_int1 and recover_int2 rows at
        the slow corner
-     - recover_int1 0.40 us and recover_int2 0.25 us from both outputs and summing nodes at vdd (sign-off runs of 07:32 and 15:00 UTC), met. The first cut latched high on a 10 us ramp until a first-stage bleed was added. startup_cm at most 1.27 us over both ramps and all corners, met.
+     - recover_int1 0.60 us and recover_int2 0.55 us from both outputs and summing nodes at vdd, startup_cm at most 1.77 us over both ramps and all corners (sign-off run of commit 31d0589, integrator 1 extracted), met. The low-noise OTA keeps a 5 uA bleed with its whole first-stage load under the CMFB (design notes).
    * - R4
      - Reset loop slower than budgeted, and its resistance spread over corners
      - With Rf and Rin made of switch resistance alone their value moves 1.6 to 1.8 times between
@@ -61,7 +64,7 @@ the model.
        at typical, residue under 0.5%.
      - pm_int1_reset, pm_int2_reset and their common-mode rows at every corner; settle_int1 and
        settle_int2 rows
-     - Reset margins (sign-off runs of 07:32 and 15:00 UTC, integrator 1 extracted): integrator 1 67.4 to 74.3 degrees, integrator 2 83.6 to 91.6 degrees, common mode 55.3 to 67.3 (integrator 1) and 56.5 to 67.6 degrees (integrator 2), met at every corner. The lowest, integrator 1's common-mode loop at fast, lost 3.8 degrees to extraction.
+     - Reset margins (sign-off run of commit 31d0589, integrator 1 extracted): integrator 1 70.2 to 79.4 degrees, integrator 2 87.5 to 99.0 degrees, common mode 65.6 to 77.0 (integrator 1) and 66.1 to 77.7 degrees (integrator 2), met at every corner.
    * - R5
      - CI CPU budget left out the planted faults
      - A fault on the thd row reruns it at every corner (48 CPU-minutes), one on offset 90, which
@@ -70,22 +73,14 @@ the model.
      - Faults aim at short rows (stability, own checks), offset runs 25 cycles from a solved
        start. Budget 240 CPU-minutes and 35 minutes on 8 cores.
      - wall time of the whole signoff run, recorded at each landing
-     - Missed after three attempts; listed in signoff/pending. `make test` on a clean clone of
-       commit 3990673 took 79.3 minutes on 8 cores (15:00 to 16:21 UTC), against 45 minutes
-       and the specification's 30-minute aim, with the spec rows 77.5 minutes (4650 s) and the
-       three faults 59 s. The runs add up to 548 CPU-minutes: thd 208 (7 runs of up to 32),
-       offset 172 (60 runs of about 2.9), startup 97, response 50. Attempts: (1) the extracted
-       core first had one transistor per finger (203), and ota1's loads were redrawn with wider
-       fingers (134), kept; (2) a looser step control (trtol 20, reltol 3e-4) took a third fewer
-       steps but stopped three runs with 'timestep too small' at the input node, reverted; (3)
-       shorter records (design notes): the offset figure is the settled value of the biquad's
-       decay fitted to 11 samples of a 1.45 us run, in place of the plan's 25 cycles, at 59% of the
-       CPU time and within 0.001 mV of the fit to the whole run, kept; the tone over one period
-       after 48 settling cycles (70% of the CPU time) was reverted, because the specification fixes
-       128 cycles after 32. KLU in place of Sparse gave no saving and trtol 10 saved 6%. The CI of
-       13:44 UTC with both shorter records took 72.7 minutes (514 CPU-minutes); on this machine
-       the unchanged benches took 33 to 53% longer than in the sign-off run of 07:32 UTC (74.4
-       minutes, 515 CPU-minutes), so the two runs differ in speed as well as in their records.
+     - Met with the low-noise design: `make test` on a clean clone of commit 31d0589 took 29.1
+       minutes on 8 cores, about 211 CPU-minutes summed over its run folders (thd 70, offset 53,
+       startup 35, model 18, response 9, the four faults 13, the rest 13), against 45 minutes and
+       300 CPU-minutes, and inside the specification's 30-minute aim. The last clean-clone run of
+       the first-cut OTA (commit 3990673) took 79.3 minutes and 548 CPU-minutes (thd 208, offset
+       172, startup 97, response 50) with the same records, except the response record, now cut
+       from 80 to 40 cycles after the impulse. Each whole-filter run takes less than half of its
+       earlier CPU time on the same machine; the cause is not measured (design notes, "CI time").
    * - R6
      - Cinj1 fell onto a floating summing node
      - Cinj1 followed phi1, so its falling edge came after S1 opened and before the reset network
@@ -94,7 +89,7 @@ the model.
      - cinj rises with phi1 and falls only after phi2e has closed the reset network of
        integrator 1.
      - clock_cinj_fall row at every corner; response row
-     - clock_cinj_fall 1.01 to 1.31 ns over the three corners (sign-off runs of 07:32 and 15:00 UTC) and 0.75 to 1.70 ns over the twelve crossed corners (clockgen bench, schematic), met.
+     - clock_cinj_fall 1.01 to 1.31 ns over the three corners (sign-off run of commit 31d0589, integrator 1 extracted), met.
    * - R7
      - Input network left the C11 plate short of vss
      - One shunt behind two series sections leaves Ron/(2 kohm + Ron) of the input, a gain error
@@ -102,7 +97,7 @@ the model.
      - minor
      - Each 1 kohm section has its own shunt, so the residue is about 0.1%.
      - function and function_tt rows
-     - function -0.24, -0.12 and -0.31 dB at tt, slow and fast; function_tt -0.30 dB (sign-off runs of 07:32 and 15:00 UTC, integrator 1 extracted), met.
+     - function -0.30, -0.24, -0.37 dB at tt, slow and fast; function_tt -0.34 dB (sign-off run of commit 31d0589, integrator 1 extracted), met.
    * - R8
      - Floating-plate excursion understated
      - VG2 sits 12 to 15 mV below VOCM_R, so the CI2 plate reaches -0.05 to -0.08 V at full
@@ -125,8 +120,7 @@ the model.
      - minor
      - Area budget corrected.
      - area of the drawn integrator 1
-     - Integrator 1 drawn: 57,566 um2 in all, of which the capacitor array (64.4 units and a ring of 36 dummies) takes 26,263 um2 and 16,708 um2 of MIM (signoff run of integrator1, same CI). Integrator 2, the references and the layout of the whole filter are not drawn, so the 32,000 um2 estimate of all MIM is not checked.
-
+     - Integrator 1 drawn: 42,141 um2 (180.7 x 233.3 um) in all with the low-noise OTA's two 4 pF Miller capacitors, the capacitor array unchanged (signoff run of integrator1, same CI). Integrator 2, the references and the layout of the whole filter are not drawn, so the 32,000 um2 estimate of all MIM is not checked.
    * - R11
      - Floating CI plate below ground at 1.08 V
      - With the reset level at 0.25 VDD the CI2 plate reached -0.09 V at full scale (CI1 -0.07 V),
@@ -136,7 +130,7 @@ the model.
      - Reset level 0.32 VDD, so the plate's low end is near +0.06 V at 1.08 V.
      - hold_int1 and hold_int2 rows at the fast corner at 1.08 V and 1.32 V; thd row at every
        corner; thd at ff, 1.08 V, 125 C among the crossed corners
-     - hold_int1 at most 0.0041% and hold_int2 at most 0.0193% at ff, 125 C, 1.08 V (sign-off runs of 07:32 and 15:00 UTC), against 0.32% before. THD at 125 C -69.9, -65.9 and -73.6 dBc at tt, slow and fast (integrator 1 extracted), met. At ff, 1.08 V, 125 C THD is -57.5 dBc (make crossed, schematic, before the layout), met with 2.5 dB to spare.
+     - hold_int1 at most 0.0041% and hold_int2 at most 0.0193% at ff, 125 C, 1.08 V (sign-off run of commit 31d0589, integrator 1 extracted), against 0.32% before. THD at 125 C -67.2, -66.7, -68.7 dBc at tt, slow and fast (same run), met. At ff, 1.08 V, 125 C see make crossed (design notes, "THD at ff, 1.08 V, 125 C").
    * - R12
      - ADC strobe on the same edge as the opening of integrator 1's reset network
      - sample fell 40 ps before phi2e. At ss, 1.08 V, 125 C the output common mode at the sampling
@@ -144,7 +138,7 @@ the model.
      - major
      - sample falls a stated margin (0.5 to 2 ns) before phi2e at every corner.
      - clock_sample_lead row at every corner; thd row at the slow corner's hot end
-     - clock_sample_lead 1.04 to 1.16 ns at the three corners (sign-off runs of 07:32 and 15:00 UTC) and 0.76 to 1.65 ns at the twelve crossed corners (clockgen bench, schematic), met. THD at ss, 1.08 V, 125 C -65.9 dBc (integrator 1 extracted), against -54.5 dBc before, met.
+     - clock_sample_lead 1.04 to 1.16 ns at the three corners (sign-off run of commit 31d0589, integrator 1 extracted), met. THD at ss, 1.08 V, 125 C -66.7 dBc (same run), against -54.5 dBc before, met.
    * - R13
      - Held amplify state of the stability bench has no operating point on the real cell
      - With phi1 and phi1e held, the amplifying summing node connects only to capacitors, gates and
@@ -153,7 +147,7 @@ the model.
      - Summing-node pins on both integrators, open in hokfilt. The stability bench ties each
        amplifying summing node to the reset level with a DC short.
      - stability rows, with the summing-node level printed
-     - The stability bench (stability rows, sign-off runs of 07:32 and 15:00 UTC) prints each amplifying summing node at 0.32 VDD (0.384 V at tt) and its operating point no longer falls back to a transient one. pm_int1_amplify 60.5 to 67.5 degrees and pm_int2_amplify 82.0 to 85.2 degrees, met.
+     - The stability bench prints each amplifying summing node at 0.32 VDD (0.384 V at tt); pm_int1_amplify 68.7 to 76.6 degrees and pm_int2_amplify 90.6 to 96.0 degrees (sign-off run of commit 31d0589, integrator 1 extracted), met.
    * - R14
      - Switch widening for the raised reset level understated
      - At 0.346 V a 1/0.13 um NMOS has 4.96 kohm at ss, -40 C, 1.8 times its 2.73 kohm at 0.270 V,
@@ -161,7 +155,7 @@ the model.
      - minor
      - Reset network sized from 5.0 kohm um, S1 from 7.2 kohm um, hold loss rechecked.
      - settle rows and pm rows at the slow corner; hold rows
-     - Rf switches 32 um, Rin switch 12 um, S1 2 um in both integrators. settle_int1 -0.35% and settle_int2 -0.10% at slow, pm_int1_reset 74.3 degrees at slow, hold rows as R11 (sign-off runs of 07:32 and 15:00 UTC), met.
+     - Rf switches 32 um, Rin switch 12 um, S1 2 um in both integrators. settle_int1 -0.34% and settle_int2 -0.14% at slow, pm_int1_reset 79.4 degrees at slow, hold rows as R11 (sign-off run of commit 31d0589, integrator 1 extracted), met.
    * - R15
      - Capacitor table kept the old Cinj1
      - Built as tabled, the extra 0.28 unit lifts VG1 by 25 mV, and with a high input common mode
@@ -170,7 +164,7 @@ the model.
      - Cinj1 is 2.2 units, drawn as two 1.1-unit squares a side.
      - summing-node level printed by the stability bench; area of the drawn core; the tone at the
        ends of the input common-mode range (make incm)
-     - Cinj1 is 2.2 units (0.554 pF a side in the kit's model). The drawn core passes LVS with it. THD with the input common mode 0.1 V high and low is -83.1 and -82.6 dBc at tt (make incm, schematic), -77.8 dBc at slow, -40 C, +0.1 V and -73.8 dBc at fast, 125 C, -0.1 V (make incm, integrator 1 extracted), met.
+     - Cinj1 is 2.2 units (0.554 pF a side in the kit's model). The drawn core passes LVS with it. THD with the input common mode 0.1 V high and low was -83.1 and -82.6 dBc at tt and -77.8 and -73.8 dBc at slow, -40 C and fast, 125 C (make incm, first-cut OTA, before the commit that the results file names); make incm has not been rerun on the low-noise OTA.
    * - R16
      - Output sampling instant defined two ways
      - Read at the fall of phi2e, the output would be taken after integrator 1's reset network
@@ -180,18 +174,135 @@ the model.
      - response and thd benches, which sample at the fall of sample; the measurement tests
      - Every bench and the measurement code take the output and the input at the fall of sample; the measurement tests pass (pytest, same CI run).
    * - R17
-     - OTA noise budget understated
+     - OTA noise budget assumed a quiet OTA
      - Found by the noise estimate once the model was built, not in the first review. Each OTA's
-       sampled noise is about five times that of its input pair (nulling resistors, second stage,
-       CMFB loads and bleed devices), and integrator 2's reaches the ADC unfiltered: 416 uVrms at
-       tt, 125 C against 300.
+       sampled noise was 2.7 times its input pair's (pair at gm/Id 12 at 125 C; NMOS loads and
+       short PMOS bleeds each about 0.4 of the pair's noise power, second stage 0.5, nulling
+       resistors 0.35), and ORST samples it twice a cycle: 416 uVrms at tt, 125 C against 300.
      - major
-     - None adopted yet. Three attempts on the OTAs (Miller capacitance doubled; first-stage loads
-       narrowed; Miller capacitance and first-stage current doubled) reached 318 uVrms at best,
-       each losing settling, swing or common-mode margin. A lower-noise OTA changes the plan's
-       budgets and comes back to this review.
-     - noise row at every corner (125 C); the planted fault ota2_pair_quarter
-     - 416, 397 and 441 uVrms at tt, slow and fast (model estimate from .noise and kT/C, noise bench runs from 19:26 UTC, integrator 1 extracted), missed; listed in signoff/pending with the three attempts (design notes).
+     - Low-noise OTAs in both integrators: a 288/0.5 um weak-inversion pair (2.5 mS and gm/Id 14.7
+       at 125 C), 4 pF Miller capacitors, the whole first-stage load under the CMFB with a quiet
+       5 uA bleed, second-stage sources 1 um long. The noise bench draws each correlated pair with
+       its measured covariance and prints every share.
+     - noise row at every corner (125 C); the planted faults ota2_miller_quarter and
+       ota2_pair_quarter
+     - 268.9, 254.4, 288.5 uVrms at tt, slow and fast (model estimate from .noise and kT/C, sign-off run of commit 31d0589, integrator 1 extracted), met. ota2_miller_quarter is caught; ota2_pair_quarter moves the estimate only from 260.9 to 264.2 uVrms at tt and stays a listed miss.
+   * - R18
+     - CI's CPU budget stated below its own measured figure
+     - At 10 CPU-seconds a cycle a 160-cycle tone run costs about 27 minutes, and the whole run
+       would pass CI's 120-minute limit on a 4-core machine.
+     - major
+     - The limit stands (300 CPU-minutes, 45 minutes on 8 cores), reached by the cost of each cycle
+       and by records no longer than their figures need, never by fewer samples, corners or ramps.
+       The response record is cut to 40 cycles after the impulse (502.1 against 502.0 kHz with 80,
+       40% less CPU, response bench at tt on commit 9b17248).
+     - CI time and CPU-minutes at each landing; the ci_time row in signoff/pending
+     - make test on a clean clone of commit 31d0589 took 29.1 minutes on 8 cores, about 211 CPU-minutes summed over the run folders (design notes, "CI time"), met against 45 minutes and 300 CPU-minutes.
+   * - R19
+     - Second stage slews the Miller capacitor too at -40 C
+     - At 0.2 mA a side the second stage slews the load and the Miller capacitor (7.7 pF) at
+       26 V/us, and the 0.27 V step from the reset level takes up to 11.5 ns at -40 C against the
+       8 ns allowed.
+     - major
+     - Settling split with tau 3.4 ns, 12 ns left for slewing; more second-stage current is the
+       fallback within the supply budget.
+     - settle_int1 and settle_int2 at the slow corner; thd at slow
+     - settle_int1 0.01, -0.34, -0.00% and settle_int2 0.01, -0.14, -0.00% at tt, slow and fast (sign-off run of commit 31d0589, integrator 1 extracted), met against the own rows' 1%; the 0.2% aim at slow is missed by integrator 1 (signoff/pending, settle_slow_0p2). THD at slow -67.1 and -66.7 dBc at -40 C and 125 C, met.
+   * - R20
+     - The low-noise pair's gate capacitance lowers the reset loop's input pole
+     - About 0.9 pF a side more on each summing node moves the pole of the 1 kohm reset branches
+       from about 95 MHz to about 70 MHz, 1.5 times the crossover.
+     - major
+     - Reset branches kept, margins judged on the extracted core; a lead capacitor across Rf is
+       the fallback.
+     - pm_int1_reset and pm_int2_reset at every corner, integrator 1 extracted
+     - pm_int1_reset 75.4, 79.4, 70.2 and pm_int2_reset 94.2, 99.0, 87.5 degrees at tt, slow and fast (sign-off run of commit 31d0589, integrator 1 extracted), met without a lead capacitor.
+   * - R21
+     - Noise terms not derived from one factor, and the kind of total unstated
+     - The per-term budgets summed to 272 uVrms independent and about 249 with the first cut's
+       correlations, so the 270 uVrms budget matched neither.
+     - minor
+     - Every OTA term is the first cut's times 0.63; the row holds the correlated total at
+       270 uVrms.
+     - noise row, which prints each term and each pair's correlation
+     - The noise bench prints every term, each pair drawn together and each pair's correlation (datasheet, Noise). The total is 268.9, 254.4, 288.5 uVrms at tt, slow and fast (sign-off run of commit 31d0589, integrator 1 extracted): the 270 uVrms budget is met at tt and slow and missed at fast (signoff/pending, noise_budget_270).
+   * - R22
+     - Amplify-loop figures stale for the low-noise OTA
+     - 2 mS over 4 pF is a GBW of 80 MHz, not 60; 0.5 pF of pair drain puts the non-dominant pole
+       near 68 MHz; the cancelling nulling resistor is about 1.1 kohm.
+     - minor
+     - Amplify-loop and second-stage rows corrected, tau 3.4 ns.
+     - pm rows and settle rows
+     - pm_int1_amplify 76.6, 68.7, 74.6 and pm_int2_amplify 95.6, 96.0, 90.6 degrees at tt, slow and fast (sign-off run of commit 31d0589, integrator 1 extracted), met.
+   * - R23
+     - Integrator 2's wire loads far below what the drawn integrator 1 extracts
+     - 30, 4 and 3 fF on integrator 2's outputs, summing and hold nodes against 369, 145 and 213 fF
+       extracted on integrator 1, so cm_pm_int2_reset (56.5 degrees at fast) would fall under 55
+       with them.
+     - major
+     - Integrator 2 carries integrator 1's extracted loads scaled by its array (48 against 100
+       cells): 93 fF from each output to ground and 54 fF between the outputs, 20 fF from each
+       summing node to ground and 24 fF between them, 22 fF from each hold node to ground and 42 fF
+       between them, and the summing-to-hold and output-to-hold couplings.
+     - integrator 2's pm, cm_pm, settle and hold rows at every corner
+     - pm_int2_amplify 95.6, 96.0, 90.6, pm_int2_reset 94.2, 99.0, 87.5, cm_pm_int2_amplify 76.3, 80.3, 69.3 and cm_pm_int2_reset 73.5, 77.7, 66.1 degrees, settle_int2 at most 0.14%, hold_int2 0.019% (sign-off run of commit 31d0589, integrator 1 extracted), met.
+   * - R24
+     - Configurations in signoff/ that CI never runs, and sweep results of older circuits
+     - crossed.toml, mismatch.toml and spectra.toml sat in signoff/, and make crossed skipped
+       corners that had figures, so two rows came from an earlier circuit.
+     - minor
+     - The sweep configurations are in sweeps/; every sweep target clears its folder and reruns
+       every point; each results file begins with the commit and the view it ran on.
+     - the results files, rerun on the low-noise design
+     - Moved and made to rerun (commit 529c337). Not rerun on the low-noise design yet: the
+       results files are still the first cut's, listed in signoff/pending (sweeps_rerun).
+   * - R25
+     - CMFB comparison device out of headroom at the slow corner (review of the built OTA)
+     - With the cmc diode at gm/Id 6 the diode-side comparison device would keep saturation at
+       ss, 1.08 V, -40 C only if the PMOS threshold exceeded the NMOS one by 0.11 to 0.17 V.
+     - major (claimed)
+     - None needed: the operating point at the slow corner puts 0.34 V across that device against
+       0.12 V of saturation voltage (the kit's PMOS threshold at 0.26 um is well above the NMOS
+       one at 1.5 um).
+     - stability bench's held states at slow; startup and recover rows at slow
+     - 0.34 V across, 0.12 V needed (operating point of the stability bench's phi1 state at slow,
+       integrator 1 schematic, working copy of 15ae9a8). Holds.
+   * - R26
+     - Load-to-diode ratio off the needed current, and the common mode's DC error over corners
+     - 7.4 x 20 uA is 148 uA against the 135 uA that each load must sink; at the common-mode loop's
+       gain that leaves about 30 mV at the output against the start-up row's 20 mV.
+     - major
+     - The ratio is trimmed by the cmc diode's width (3.78 um) for the loads' real drain voltage,
+       and vx is tapped half a unit lower for the reset tails' current. The spread over corners
+       stays.
+     - startup_cm and recover rows; the held output levels printed by the stability bench
+     - Held outputs +0.4 and +0.6 mV off target at tt, +7.4 and +8.0 mV at slow, -8.9 and -8.8 mV
+       at fast (stability bench, integrator 1 schematic). startup_cm at most 1.77 us and recovery from both outputs high 0.60 and 0.55 us at slow (sign-off run of commit 31d0589, integrator 1 extracted), met. The 5 mV aim stays open
+       (output_cm_5mv in signoff/pending).
+   * - R27
+     - Supply total over the limit
+     - The changed plan's rows add to 1.81 mA against its own 1.74 mA and the 1.8 mA row.
+     - major
+     - The table is reconciled with the tone bench's figure; the plan's 1.65 mA budget stays
+       overrun.
+     - supply_current row at tt
+     - 1.74 mA at 1.2 V, 27 C (sign-off run of commit 31d0589, integrator 1 extracted), met against 1.8 mA; the plan's 1.65 mA budget is overrun (signoff/pending, supply_budget_1p65).
+   * - R28
+     - Noise factor of 0.63 not reproducible with the loads at gm/Id 6
+     - The loads add about 0.44 of the pair's noise power, so the OTA terms scale by 0.67 to 0.74,
+       which gives 273 to 301 uVrms at fast.
+     - major
+     - Measured instead of scaled: the noise bench on the built OTA, term by term.
+     - noise row at every corner
+     - 268.9, 254.4, 288.5 uVrms at tt, slow and fast (sign-off run of commit 31d0589, integrator 1 extracted): under 300 uVrms at every corner, over the 270 uVrms budget at fast.
+   * - R29
+     - Slewing time understated
+     - At 70% of 0.2 mA the second stage slews 7.7 pF at 18.2 V/us, so the 0.27 V step takes
+       14.8 ns, and 0.1% settling does not fit the 45 ns phase at the slow corner.
+     - minor
+     - None beyond R19: the own rows hold 1% at every corner, and the 0.2% aim at slow stays open.
+     - settle_int1 and settle_int2 at slow; thd at slow
+     - settle_int1 -0.34% and settle_int2 -0.14% at slow (sign-off run of commit 31d0589, integrator 1 extracted), met against 1%, missed against the 0.2% aim.
 
 Not reviewed: CMFB loop stability in detail, the clock generator's delays over corners, the
 beta multiplier's start-up circuit, 1/f noise, and MIM mismatch.
