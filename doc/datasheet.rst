@@ -326,12 +326,12 @@ netlists.
      - missed at fast (stretch)
 
 The drawn core of integrator 1 has zero DRC errors and matches its schematic in LVS (sign-off run
-of commit 3990673). It measures 323.7 x 177.9 um. THD at the crossed corners (ss, ff, sf and fs at
-both supply ends and both temperature ends) meets the row everywhere, the worst being -57.5 dBc at
-ff, 1.08 V, 125 C on the schematic (`make crossed`, results file results/crossed.csv). With six
-fixed-seed mismatch samples at tt, 125 C, THD is -70.7 to -68.3 dBc against -69.9 dBc without
-mismatch (`make thd-mismatch`, 18:39 to 20:12 UTC, integrator 1 extracted, results file
-results/thd_mismatch.csv).
+of commit 31d0589). It measures 180.7 x 233.3 um (42,141 um2) and extracts to 142 transistors.
+THD at the twelve crossed corners (ss, ff, sf and fs at both supply ends and both temperature
+ends, `make crossed` on commit 31d0589, integrator 1 extracted, results/crossed.csv) meets the
+row at eleven of them and misses it at ff, 1.08 V, 125 C with -54.0 dBc; sf and fs at 1.08 V,
+125 C give -59.1 and -60.1 dBc, and every other corner -66.7 dBc or better. The tone with
+mismatch (`make thd-mismatch`, results/thd_mismatch.csv) has not been run on the low-noise OTA.
 
 .. image:: integrator1_layout.png
    :alt: integrator 1 drawn in Magic, rendered by layout/render.py

@@ -686,12 +686,24 @@ alone gives -59.3 dBc there. Each lever trades the noise row or the common mode 
      - 295.5
      - -23.0
      - 72.7
+   * - second stage 80 um, loads 35/1.2 um
+     - -61.8
+     - 299.4
+     - -15.6
+     - 69.7
+   * - second stage 50/0.5 um, loads 35 um
+     - -60.8
+     - 296.3
+     - -14.8
+     - 63.0
 
-None was adopted: a wider second stage lowers its gate voltage and pushes the loads toward triode
+The loads at 35 um mirror a 4.73 um cmc diode, and at 28/1.2 um a 3.78/1.2 um one. None was
+adopted: a wider second stage lowers its gate voltage and pushes the loads toward triode
 at fast, which costs the noise row most of its margin and moves the common mode at fast toward
 the start-up row's 20 mV window. The corner stays open in signoff/pending. The bias lines' spread
 (0.56 to 1.73 times tt) sets the problem, and a bias with less temperature spread is the next
-attempt.
+attempt. With the nulling resistors at 4.5 um (entry "Settling at the slow corner") the corner
+gives -54.0 dBc on the extracted core (entry "Crossed corners of the low-noise design").
 
 Settling at the slow corner
 ---------------------------
@@ -813,3 +825,73 @@ The extracted core has 142 transistors against 134, so the saving is not in the 
 The low-noise OTAs' larger phase margins may let the step control take longer steps after each
 clock edge; that was not measured. Until it is, the figure is a measurement of this design, not
 a property of the benches, and each landing records it again.
+
+Output common mode with mismatch
+--------------------------------
+
+`make mismatch` on commit 31d0589 (integrator 1 extracted, three fixed-seed samples of the start-up
+bench at tt) left the sampled output common mode of the third sample 23.8 mV above VOCM_A after
+either supply ramp, so that sample never enters the start-up row's 20 mV window; the other two sit
++6.2 and +0.7 mV off, and the nominal run -2.2 mV. The first-cut OTA met the same runs. With the
+whole first-stage load under the CMFB, any mismatch between the tail current and the load
+current must be taken up by the comparison pair, and the loop's DC gain against such a current
+is only about 0.6 mS at the output. The tail is set by a 7.4/0.26 um diode in weak inversion,
+where a threshold mismatch of a few millivolts moves the 260 uA tail by several percent. Larger
+mirror diodes, or a comparison pair with more transconductance, are the next attempts. The
+stability rows with mismatch all hold (72.9 to 96.1 degrees over five samples).
+
+Crossed corners of the low-noise design
+---------------------------------------
+
+`make crossed` on commit 31d0589 (clock generator and tone at each corner's own temperature,
+integrator 1 extracted, results/crossed.csv) gives every clock row within its limits at every
+corner (gap 1.01 to 2.19 ns, sample lead 0.76 to 1.65 ns, cinj fall 0.75 to 1.68 ns). THD:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - THD (dBc)
+     - first-cut OTA (dBc)
+   * - ss, 1.08 V, 125 C, wcs
+     - -66.7
+     - -65.2
+   * - ff, 1.08 V, 125 C, bcs
+     - -54.0
+     - -57.5
+   * - sf, 1.08 V, -40 C
+     - -76.5
+     - -73.4
+   * - sf, 1.08 V, 125 C
+     - -59.1
+     - -62.2
+   * - sf, 1.32 V, -40 C
+     - -86.0
+     - -87.5
+   * - sf, 1.32 V, 125 C
+     - -72.9
+     - -76.3
+   * - fs, 1.08 V, -40 C
+     - -83.5
+     - -81.3
+   * - fs, 1.08 V, 125 C
+     - -60.1
+     - -61.4
+   * - fs, 1.32 V, -40 C
+     - -87.0
+     - -87.4
+   * - fs, 1.32 V, 125 C
+     - -73.4
+     - -76.2
+   * - ss, 1.08 V, -40 C, bcs
+     - -72.5
+     - -71.5
+   * - ff, 1.32 V, 125 C, wcs
+     - -75.2
+     - -76.6
+
+The tone at ff, 1.08 V, 125 C misses the specification's -55 dBc by 1 dB on the extracted core
+(entry "THD at ff, 1.08 V, 125 C"), and sf and fs at 1.08 V, 125 C keep only 4.1 and 5.1 dB. The
+hot corners at 1.08 V are where the bias lines' spread leaves the first-stage loads least
+headroom. The supply current passes 1.8 mA at the hot corners with fast devices or 1.32 V (2.12
+to 2.53 mA); the specification gives that row at 1.2 V and 27 C alone.

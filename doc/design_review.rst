@@ -130,7 +130,7 @@ fingers), by a reviewer who had only the specification and the changed plan.
      - Reset level 0.32 VDD, so the plate's low end is near +0.06 V at 1.08 V.
      - hold_int1 and hold_int2 rows at the fast corner at 1.08 V and 1.32 V; thd row at every
        corner; thd at ff, 1.08 V, 125 C among the crossed corners
-     - hold_int1 at most 0.0041% and hold_int2 at most 0.0193% at ff, 125 C, 1.08 V (sign-off run of commit 31d0589, integrator 1 extracted), against 0.32% before. THD at 125 C -67.2, -66.7, -68.7 dBc at tt, slow and fast (same run), met. At ff, 1.08 V, 125 C see make crossed (design notes, "THD at ff, 1.08 V, 125 C").
+     - hold_int1 at most 0.0041% and hold_int2 at most 0.0193% at ff, 125 C, 1.08 V (sign-off run of commit 31d0589, integrator 1 extracted), against 0.32% before. THD at 125 C -67.2, -66.7, -68.7 dBc at tt, slow and fast (same run), met. At ff, 1.08 V, 125 C the tone gives -54.0 dBc (make crossed on commit 31d0589, integrator 1 extracted), missed and listed in signoff/pending (design notes, "THD at ff, 1.08 V, 125 C").
    * - R12
      - ADC strobe on the same edge as the opening of integrator 1's reset network
      - sample fell 40 ps before phi2e. At ss, 1.08 V, 125 C the output common mode at the sampling
@@ -254,8 +254,11 @@ fingers), by a reviewer who had only the specification and the changed plan.
      - The sweep configurations are in sweeps/; every sweep target clears its folder and reruns
        every point; each results file begins with the commit and the view it ran on.
      - the results files, rerun on the low-noise design
-     - Moved and made to rerun (commit 529c337). Not rerun on the low-noise design yet: the
-       results files are still the first cut's, listed in signoff/pending (sweeps_rerun).
+     - Moved and made to rerun (commit 529c337). make crossed and make mismatch were rerun on
+       commit 31d0589 with integrator 1 extracted, and their results files name it: the tone at
+       ff, 1.08 V, 125 C misses the row (-54.0 dBc), and one start-up sample with mismatch settles
+       outside the 20 mV window (both in signoff/pending). make incm, make thd-mismatch and make
+       spectra were not rerun.
    * - R25
      - CMFB comparison device out of headroom at the slow corner (review of the built OTA)
      - With the cmc diode at gm/Id 6 the diode-side comparison device would keep saturation at
