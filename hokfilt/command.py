@@ -15,7 +15,6 @@ RATE = post.CLOCK_HZ
 TONE_AMPLITUDE = 0.4
 TONE_BIN = 64
 RECORD = 4096
-IMPULSE_CYCLES = 40
 STEP = 0.4
 NOISE_PROBES = tuple(name for name in model.NOISE_TERMS if not name.startswith("input"))
 
@@ -228,7 +227,7 @@ def model_bench():
     settling = calibrate_settling(biquad, settled, measured)
 
     impulse_folder, _ = blocks.run("benches/model/impulse.sp", "impulse")
-    transistors = post.response(impulse_folder, vdd, IMPULSE_CYCLES)["f3db_khz"]
+    transistors = post.response(impulse_folder, vdd)["f3db_khz"]
     predicted = model.f3db(biquad, RATE) / 1e3
     ideal = model.f3db(build(capacitors1, capacitors2, model.LinearGain(1e12), model.LinearGain(1e12)), RATE) / 1e3
 
