@@ -895,3 +895,53 @@ The tone at ff, 1.08 V, 125 C misses the specification's -55 dBc by 1 dB on the 
 hot corners at 1.08 V are where the bias lines' spread leaves the first-stage loads least
 headroom. The supply current passes 1.8 mA at the hot corners with fast devices or 1.32 V (2.12
 to 2.53 mA); the specification gives that row at 1.2 V and 27 C alone.
+
+Attempts on the plan's open aims
+--------------------------------
+
+Besides the entries above, these runs were made against the plan's aims that stay open (schematic,
+nulling resistors 3.5 um, working copies of 15ae9a8; the OTA gain is gm over the summed output
+conductances of each stage at the stability bench's operating point, the common mode is the held
+amplify-phase output of that bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - OTA gain at tt and fast (dB)
+     - common mode at slow and fast (mV)
+     - cm margin at fast (deg)
+   * - none (cmc diode 3.78 um)
+     - 58.6, 54.8
+     - +7.4, -8.9
+     - 61.7
+   * - cmfb comparison pair 16 um (cmc diode 3.58 um)
+     - not taken
+     - +11.8, +3.9
+     - 56.8
+   * - loads 42 um, cmc diode 5.67 um
+     - not taken
+     - not taken, 0.0
+     - 55.1
+   * - second stage 60 um, loads 35 um
+     - 58.4, 53.6
+     - not taken, -12.3
+     - 60.5
+   * - second stage 60 um
+     - 58.9, 51.7
+     - +5.5, -19.3
+     - 64.5
+   * - second stage 80 um, loads 28/1.2 um
+     - 58.0, 50.4
+     - not taken, -23.0
+     - 72.7
+   * - second stage 50/0.5 um, loads 35 um
+     - 57.4, 51.6
+     - not taken, -14.8
+     - 63.0
+
+No change raised the OTA gain toward 60 dB: at fast the first-stage loads sit near triode, and
+every lever that lowers their saturation voltage or the second stage's lowers the first stage's
+output level with it. The common mode at fast came within 5 mV only with wider loads, which cost
+the common-mode margin its room for extraction. The supply current (1.74 mA against the plan's
+1.65 mA) had no attempt: the second-stage current is what the slow corner's settling needs.
