@@ -915,7 +915,7 @@ amplify-phase output of that bench):
      - 58.6, 54.8
      - +7.4, -8.9
      - 61.7
-   * - cmfb comparison pair 16 um (cmc diode 3.58 um)
+   * - cmfb comparison pair 16 um, cmc diode 3.7 um (+12.3 and +0.5 mV without the wider pair)
      - not taken
      - +11.8, +3.9
      - 56.8
