@@ -824,7 +824,10 @@ run of the low-noise design takes less than half of the first cut's CPU time on 
 The extracted core has 142 transistors against 134, so the saving is not in the netlist's size.
 The low-noise OTAs' larger phase margins may let the step control take longer steps after each
 clock edge; that was not measured. Until it is, the figure is a measurement of this design, not
-a property of the benches, and each landing records it again.
+a property of the benches, and each landing records it again. A second clean-clone CI of the same
+circuit (commit 8479380, identical figures) took 42.1 minutes and about 312 CPU-minutes: each tone
+run took 14 to 16 minutes against 10 before, so the machine's speed moves the total by half, and
+the 300 CPU-minute budget is not held with margin.
 
 Output common mode with mismatch
 --------------------------------

@@ -73,14 +73,16 @@ fingers), by a reviewer who had only the specification and the changed plan.
      - Faults aim at short rows (stability, own checks), offset runs 25 cycles from a solved
        start. Budget 240 CPU-minutes and 35 minutes on 8 cores.
      - wall time of the whole signoff run, recorded at each landing
-     - Met with the low-noise design: `make test` on a clean clone of commit 31d0589 took 29.1
+     - Not held with margin: `make test` on a clean clone of commit 31d0589 took 29.1
        minutes on 8 cores, about 211 CPU-minutes summed over its run folders (thd 70, offset 53,
        startup 35, model 18, response 9, the four faults 13, the rest 13), against 45 minutes and
        300 CPU-minutes, and inside the specification's 30-minute aim. The last clean-clone run of
        the first-cut OTA (commit 3990673) took 79.3 minutes and 548 CPU-minutes (thd 208, offset
        172, startup 97, response 50) with the same records, except the response record, now cut
        from 80 to 40 cycles after the impulse. Each whole-filter run takes less than half of its
-       earlier CPU time on the same machine; the cause is not measured (design notes, "CI time").
+       earlier CPU time on the same machine; the cause is not measured (design notes, "CI time"). A
+       second clean-clone run of the same circuit (commit 8479380) took 42.1 minutes and about 312
+       CPU-minutes, so the 300 CPU-minute budget is not held reliably (ci_time in signoff/pending).
    * - R6
      - Cinj1 fell onto a floating summing node
      - Cinj1 followed phi1, so its falling edge came after S1 opened and before the reset network
@@ -197,7 +199,7 @@ fingers), by a reviewer who had only the specification and the changed plan.
        The response record is cut to 40 cycles after the impulse (502.1 against 502.0 kHz with 80,
        40% less CPU, response bench at tt on commit 9b17248).
      - CI time and CPU-minutes at each landing; the ci_time row in signoff/pending
-     - make test on a clean clone of commit 31d0589 took 29.1 minutes on 8 cores, about 211 CPU-minutes summed over the run folders (design notes, "CI time"), met against 45 minutes and 300 CPU-minutes.
+     - make test on a clean clone of commit 31d0589 took 29.1 minutes on 8 cores, about 211 CPU-minutes summed over the run folders (design notes, "CI time"); a second run of the same circuit on commit 8479380 took 42.1 minutes and about 312 CPU-minutes, so the budget is not held reliably (ci_time in signoff/pending).
    * - R19
      - Second stage slews the Miller capacitor too at -40 C
      - At 0.2 mA a side the second stage slews the load and the Miller capacitor (7.7 pF) at

@@ -74,7 +74,9 @@ stays a listed miss (design notes, "Noise fault without effect").
 
 The run ended `SIGNOFF OPEN hokfilt (not signed off): 1 passed; open: faults`; the open item is that fault. `make test` took 29.1 minutes on 8 cores
 (about 211 CPU-minutes summed over the run folders), against the plan's 45 minutes and 300
-CPU-minutes and the specification's 30-minute aim.
+CPU-minutes and the specification's 30-minute aim. A second clean-clone run on commit 8479380, with the
+same circuit and the same figures, took 42.1 minutes and about 312 CPU-minutes on a busier machine,
+so the CPU budget is not held with margin; the CI time stays in `signoff/pending`.
 
 The drawn core (`signoff run signoff/integrator1.toml`, same run) has zero DRC errors and matches
 its schematic in LVS. It measures 180.7 x 233.3 um (42,141 um2) and extracts to 142 transistors.
