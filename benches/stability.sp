@@ -54,13 +54,20 @@ xadcp_b fb2p adc_b cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xadcn_b fb2n adc_b cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 * the summing nodes of an amplifying integrator see only capacitors, gates and off switches, so
-* each is tied to the reset level through 10 H, a DC short that the loop cannot see above
-* 100 kHz. A 10 Mohm tie lost against the off-switch leakage and left the pair 76 mV high at tt
+* each is tied through 10 H, a DC path that the loop cannot see above 100 kHz. A 10 Mohm tie lost
+* against the off-switch leakage and left the pair 76 mV high at tt. Each tie's level is the reset
+* level, 0.32 VDD, plus half the differential output of the far side, as CI pairs them (sum_p with
+* outn): a DC servo that holds the output differential near the input offset, where a tie to one
+* level alone let a mismatched OTA rail its held outputs
 vsum sum_dc 0 {0.32*vdd}
-lsa1p sa1p sum_dc 10
-lsa1n sa1n sum_dc 10
-lsb2p sb2p sum_dc 10
-lsb2n sb2n sum_dc 10
+bta1p tie_a1p 0 v = v(sum_dc) + 0.5*(v(oa1n) - v(oa1p))
+bta1n tie_a1n 0 v = v(sum_dc) + 0.5*(v(oa1p) - v(oa1n))
+btb2p tie_b2p 0 v = v(sum_dc) + 0.5*(v(ob2n) - v(ob2p))
+btb2n tie_b2n 0 v = v(sum_dc) + 0.5*(v(ob2p) - v(ob2n))
+lsa1p sa1p tie_a1p 10
+lsa1n sa1n tie_a1n 10
+lsb2p sb2p tie_b2p 10
+lsb2n sb2n tie_b2n 10
 
 * the floating CI plate of each resetting integrator has no DC path, so every node gets
 * 1e12 ohm to ground; without it the operating point fell back to a transient one
@@ -73,14 +80,46 @@ save fa1p fa1n oa1p oa1n fa2p fa2n oa2p oa2n fb1p fb1n ob1p ob1n fb2p fb2n ob2p 
 + vinja1p#branch vinja1n#branch vinja2p#branch vinja2n#branch
 + vinjb1p#branch vinjb1n#branch vinjb2p#branch vinjb2n#branch
 + sa1p sa1n sa2p sa2n sb1p sb1n sb2p sb2n
++ vdd
 
+* the held levels against the ones that the filter's phases set: output common mode at the
+* CMFB's target of the phase (0.375 VDD amplifying, 0.32 VDD resetting), output differential at
+* zero, summing common mode at the reset level
 op
-echo "int1_amplify_sum_v = $&v(sa1p)"
-echo "int1_amplify_out_v = $&v(oa1p)"
-echo "int2_reset_out_v = $&v(oa2p)"
-echo "int1_reset_out_v = $&v(ob1p)"
-echo "int2_amplify_sum_v = $&v(sb2p)"
-echo "int2_amplify_out_v = $&v(ob2p)"
+let shift = 0
+foreach index 1 2 3 4
+  if $index = 1
+    set loop = int1_amplify
+    set state = a1
+    let target = 0.375*v(vdd)
+  end
+  if $index = 2
+    set loop = int2_reset
+    set state = a2
+    let target = 0.32*v(vdd)
+  end
+  if $index = 3
+    set loop = int1_reset
+    set state = b1
+    let target = 0.32*v(vdd)
+  end
+  if $index = 4
+    set loop = int2_amplify
+    set state = b2
+    let target = 0.375*v(vdd)
+  end
+  let out_cm = 1e3*(0.5*(v(o{$state}p) + v(o{$state}n)) - target)
+  let out_dm = 1e3*(v(o{$state}p) - v(o{$state}n))
+  let sum_cm = 1e3*(0.5*(v(s{$state}p) + v(s{$state}n)) - 0.32*v(vdd))
+  let sum_dm = 1e3*(v(s{$state}p) - v(s{$state}n))
+  echo "{$loop}_out_cm_mv = $&out_cm"
+  echo "{$loop}_out_dm_mv = $&out_dm"
+  echo "{$loop}_sum_cm_mv = $&sum_cm"
+  echo "{$loop}_sum_dm_mv = $&sum_dm"
+  let shift = max(shift, max(abs(out_cm), abs(out_dm)))
+  let shift = max(shift, abs(sum_cm))
+end
+echo "held_shift_mv = $&shift"
 
 * differential injection is antiphase on the two outputs, common mode in phase
 foreach index 1 2 3 4

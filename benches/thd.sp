@@ -14,11 +14,15 @@ vsigp sigp 0 sin({0.5*vdd+incm} 0.2 156.25k 0 0 0)
 vsign sign 0 sin({0.5*vdd+incm} -0.2 156.25k 0 0 0)
 rsp sigp inp 1k
 rsn sign inn 1k
+* each input pin's own load: the driving stage's output, its pad and its wire
+cinp inp 0 200f
+cinn inn 0 200f
 
 xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
+* reltol 1e-4: at 5e-4 and 1e-3 runs stopped with 'timestep too small' at inp at the tone's peaks
 .option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(sigp) v(sign) i(vdd)
 .control

@@ -5,8 +5,7 @@ Each entry records a design failure met while building hokfilt: what failed, its
 fix. Every figure comes from an ngspice simulation with the kit's models, at the corner named, of
 the schematics until integrator 1 was drawn and of the filter with integrator 1 extracted after
 that, as each entry says. Loop figures come from the stability bench, timing from the clock
-generator bench, bias figures from the bias bench, and whole-filter figures from the bench that
-the entry names. Entries are in the order met, so a later entry can change a figure quoted in an
+generator bench, and whole-filter figures from the bench that the entry names. Entries are in the order met, so a later entry can change a figure quoted in an
 earlier one.
 
 Floating resistor bodies
@@ -948,3 +947,109 @@ every lever that lowers their saturation voltage or the second stage's lowers th
 output level with it. The common mode at fast came within 5 mV only with wider loads, which cost
 the common-mode margin its room for extraction. The supply current (1.74 mA against the plan's
 1.65 mA) had no attempt: the second-stage current is what the slow corner's settling needs.
+
+Benches that did not load or clock a block as the filter does
+--------------------------------------------------------------
+
+Four benches judged a block under other conditions than the filter gives it:
+
+* The clock generator bench loaded each phase with one cap_cmim square: sample saw 148 fF, where in
+  the filter it drives its 30 fF wire estimate and the two 2 um sampling switches of the ADC
+  loads, about 40 fF. The bench now drives the whole filter at a quiet input, with the 1 kohm
+  sources, the ADC loads and integrator 1 extracted, so that each phase sees its own switch gates,
+  injection capacitors, wire estimates and drawn wiring. The first run read a 51 ns edge: cinj's
+  rise dips back below 0.9 VDD for a few picoseconds as phi1e switches the summing nodes that it
+  couples into, and the fall measurement started there. Each edge is now measured from 1 ns before
+  its own mid-rail crossing. The clock generator's own supply current is no longer printed, because
+  it shares the filter's supply. The run takes at most 100 ps steps between edges; 20 ps steps give
+  the same figures within 3 ps at slow. Every clock row still holds at every corner (table below,
+  clock generator bench, schematic clock generator, integrator 1 extracted).
+* The start-up bench drove clockgen with a clock at the full VDD from t = 0 while the supply still
+  ramped, so the generator's inputs sat above its own supply for the whole ramp. The clock and the
+  ADC's clear are now unit pulses scaled by v(vdd), as from stages on the same supply. Every
+  start-up figure moved by less than 1.2 ns (with the tolerance and record changes of the next
+  entry).
+* The stability bench held the summing nodes of each amplifying integrator at one level through
+  10 H ties. With no differential DC path, a mismatched OTA's held outputs railed: with three
+  fixed-seed samples at tt the held outp of integrator 1 sat at 0.294, 0.142 and 0.245 V against its
+  active 0.450 V, and integrator 2's at 0.472, 0.162 and 0.645 V. Each tie is now set 0.32 VDD plus
+  half the differential output of its CI partner (sum_p with outn), a DC servo that the loop cannot
+  see above 100 kHz. With the same samples the held differential outputs are within 1.1 mV of zero,
+  and the phase margins move by at most 0.6 degrees (int1_amplify 77.3, 76.4, 76.2 against 77.3,
+  76.9, 76.2 degrees). The bench prints each held level against its phase's target (output
+  common mode 0.375 VDD amplifying and 0.32 VDD resetting, summing common mode 0.32 VDD), and the
+  own row held_levels holds the largest shift to 20 mV: 0.9, 8.4 and 9.0 mV at tt, slow and fast
+  without mismatch. With mismatch the output common mode of the three samples shifts up to
+  24.5 mV, the same CMFB gain that start-up with mismatch shows (entry "Output common mode with
+  mismatch").
+* The bias bench (benches/blocks/bias.sp) loaded the bias lines with four 4/1 um diodes and was in
+  no configuration. It is removed: the start-up bench covers the bias core's start-up in the
+  filter, and the bias lines are judged by the rows of the blocks that they feed.
+
+.. list-table:: Clock rows before and after (clock generator bench, ns, tt / slow / fast)
+   :header-rows: 1
+
+   * - row
+     - cap_cmim loads
+     - filter as load
+   * - clock_gap
+     - 1.34 / 1.66 / 1.28
+     - 1.30 / 1.59 / 1.26
+   * - clock_early1
+     - 0.99 / 1.08 / 1.04
+     - 1.06 / 1.18 / 1.09
+   * - clock_early2
+     - 0.99 / 1.08 / 1.04
+     - 0.98 / 1.08 / 1.03
+   * - clock_cinj_fall
+     - 1.03 / 1.31 / 1.01
+     - 1.03 / 1.31 / 1.00
+   * - clock_sample_lead
+     - 1.04 / 1.16 / 1.07
+     - 1.07 / 1.20 / 1.10
+
+The "before" column is the clean-clone CI of commit 8479380; the "after" column is `signoff sim
+-j 8 signoff/hokfilt.toml` over every bench and corner on commit 7de5cde with these bench changes.
+
+CPU time of the sign-off run (R5, R18)
+--------------------------------------
+
+The clean-clone CI of commit 8479380 took 42.1 minutes and about 312 CPU-minutes, against the
+plan's 45 minutes and 300 CPU-minutes. Runs with a changed tolerance were judged by every figure of
+every corner against that CI, one `signoff sim -j 8 signoff/hokfilt.toml` over all benches and
+corners on commit 7de5cde with the changes of the entry above (integrator 1 extracted). These
+attempts were made:
+
+1. **Each input pin loaded with 200 fF** (the driving stage's output, its pad and its wire) in
+   every whole-filter bench, and **reltol 1e-3** in place of 1e-4. The start-up runs, which had
+   stopped with 'timestep too small' at inp at this tolerance, ran through, and the 200 fF moved
+   no figure at 1e-4 by more than 0.004 kHz (response bench). But two of the seven tone runs
+   (tt at 27 C, slow at 125 C) still stopped with 'timestep too small' at inp, a few nanoseconds
+   after a clock edge near the tone's peaks, and the -3 dB frequency at slow fell from 497.3 to
+   494.1 kHz, with the step error of integrator 1 at slow moving from -0.34 to -0.46%. Against
+   the same response run at reltol 5e-5 (497.8 kHz) the 1e-4 figure is 0.45 kHz off and the
+   1e-3 one 3.7 kHz. Not kept as is.
+2. **reltol 5e-4.** The -3 dB frequency at slow is 495.1 kHz and the step error -0.42%, so the
+   response and model runs stay at 1e-4. Two of the seven tone runs (fast at -40 C and at 125 C)
+   again stopped at inp. Tried on the run at fast, 125 C, that stopped at 2.205 us: rshunt 1e12,
+   abstol 1e-11 and itl4 50 stop at the same instant; vntol 1e-5 or 1 pF on each pin run through.
+   Neither was taken into CI on one case, so the tone runs stay at 1e-4. The offset runs at 5e-4
+   give sigmas of 1.265, 1.526 and 1.154 mV at tt, slow and fast against 1.264, 1.490 and 1.155
+   (no sample moved by more than 0.18 mV, 4.5% of the row's limit), at 38% less CPU time; the
+   start-up and forced-start figures move by less than 1.2 ns. Those three benches keep 5e-4.
+   The tone at slow, 125 C gives -66.68 dBc at 1e-4, -67.68 at 5e-4 and -67.04 at 5e-5.
+3. **Records no longer than their figures need.** The start-up runs end 4 us after the supply
+   reaches 1.08 V, a third longer than the rows' 3 us (was 6 us after the ramp's end); a run whose
+   common mode has not settled by then fails, as before. The offset fit from fewer samples does not
+   agree within 0.01 mV: with 8, 9 and 10 samples in place of 11 the settled values move by up to
+   0.26, 0.14 and 0.09 mV (60 runs at reltol 1e-3), so the 1.45 us record stays.
+4. **No bench repeats another's run.** The settling bench was the model's step run with fewer
+   saved nodes and gave the same figures to every digit; it is removed, and the own rows
+   settle_int1 and settle_int2 take model.int1_step_error_pct and model.int2_step_error_pct. The
+   model's impulse run repeats the response bench's. It stays, because the model_f3db row compares
+   the model with the transistors' impulse response at the same corner, and benches share no
+   results.
+5. **Scheduling.** signoff starts the runs in the order of the rows, the locked ones first, at most
+   as many at once as it is given cores; the locked file fixes that order, so the long tone run of
+   the supply row starts after the offset runs.
+

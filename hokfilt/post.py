@@ -144,8 +144,9 @@ def forced_start(folder, vdd):
             "int2_recover_us": 1e6 * measure.settle_time(second, common2, target, CM_TOLERANCE, 0.0)}
 
 
+# the step errors of settling() are printed by the model bench, which runs the step
 BENCHES = {"response": response, "thd": thd, "offset": offset, "startup": startup,
-           "settling": settling, "forced_start": forced_start}
+           "forced_start": forced_start}
 
 
 def main(argv=None):

@@ -10,6 +10,9 @@ vsigp sigp 0 {0.5*vdd}
 vsign sign 0 {0.5*vdd}
 rsp sigp inp 1k
 rsn sign inn 1k
+* each input pin's own load: the driving stage's output, its pad and its wire
+cinp inp 0 200f
+cinn inn 0 200f
 
 xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
@@ -20,7 +23,8 @@ xadcn outn sample clear ref 0 adc_load
 .ic v(outp)={vdd} v(outn)={vdd} v(xdut.v1p)={vdd} v(xdut.v1n)={vdd}
 .ic v(xdut.sum1p)={vdd} v(xdut.sum1n)={vdd} v(xdut.sum2p)={vdd} v(xdut.sum2n)={vdd}
 
-.option reltol=1e-4 method=gear
+* reltol 5e-4: the recovery times move at most 0.02 ns against 1e-4
+.option reltol=5e-4 method=gear
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
 .control
 set num_threads=1

@@ -14,11 +14,15 @@ vsigp sigp 0 pulse({0.5*vdd} {0.5*vdd+amplitude} 1u 1n 1n 99n 1)
 vsign sign 0 pulse({0.5*vdd} {0.5*vdd-amplitude} 1u 1n 1n 99n 1)
 rsp sigp inp 1k
 rsn sign inn 1k
+* each input pin's own load: the driving stage's output, its pad and its wire
+cinp inp 0 200f
+cinn inn 0 200f
 
 xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
+* reltol 1e-4, as the response bench that this run repeats
 .option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(sigp) v(sign)
 .control

@@ -14,11 +14,15 @@ vsigp sigp 0 pwl(0 {0.5*vdd-0.2} {5*period} {0.5*vdd-0.2} {5*period+1n} {0.5*vdd
 vsign sign 0 pwl(0 {0.5*vdd+0.2} {5*period} {0.5*vdd+0.2} {5*period+1n} {0.5*vdd-0.2})
 rsp sigp inp 1k
 rsn sign inn 1k
+* each input pin's own load: the driving stage's output, its pad and its wire
+cinp inp 0 200f
+cinn inn 0 200f
 
 xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
+* reltol 1e-4: at 5e-4 the step error of integrator 1 at slow moves from -0.34 to -0.42%
 .option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n) v(xdut.phi2e) v(xdut.sum1p) v(xdut.sum1n) v(xdut.sum2p) v(xdut.sum2n)
 .control
