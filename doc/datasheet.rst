@@ -63,9 +63,10 @@ Ports
      - ADC strobe, high in phi2, falls before phi2e so the output is taken while integrator 2
        still amplifies
 
-The benches drive each input through 1 kohm, the clock with 200 ps edges, and load each output
-with 1 pF of cap_cmim whose top plate is switched to 0.25 VDD while sample is high and to vss
-in phi1.
+The benches drive each input through 1 kohm with 200 fF on the pin (the driving stage's output,
+its pad and its wire), the clock with 200 ps edges, and load each output with 1 pF of cap_cmim
+whose top plate is switched to 0.25 VDD while sample is high and to vss in phi1. In the start-up
+bench the clock's high level follows the ramping supply.
 
 Operation
 ---------
@@ -117,7 +118,7 @@ Clock phases over one period, in the order of their edges::
    phi1     ______________________________________/-----------------------------\___
    phi1e    ______________________________________/----------------------------\____
 
-.. list-table:: Clock generator timing (sign-off run of commit 31d0589, every corner)
+.. list-table:: Clock generator timing (sign-off run of commit a264a9e, every corner)
    :header-rows: 1
 
    * - interval
@@ -125,16 +126,16 @@ Clock phases over one period, in the order of their edges::
      - figure
    * - gap between either phase pair
      - at least 0.7 ns
-     - 1.28 to 1.66 ns
+     - 1.26 to 1.59 ns
    * - phi1e and phi2e fall ahead of phi1 and phi2
      - 0.5 to 2 ns
-     - 0.99 to 1.08 ns
+     - 0.98 to 1.18 ns
    * - cinj falls after phi2e
      - 0.5 to 2 ns
-     - 1.01 to 1.31 ns
+     - 1.00 to 1.31 ns
    * - sample falls ahead of phi2e
      - 0.5 to 2 ns
-     - 1.04 to 1.16 ns
+     - 1.07 to 1.20 ns
 
 Levels
 ------
@@ -162,7 +163,7 @@ Electrical characteristics
 
 The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
 fast (ff, 1.32 V, 125 C, bcs). Every figure of this section comes from the sign-off run of commit
-31d0589 (`make test` on a clean clone), with integrator 1 drawn and simulated extracted
+a264a9e (`make test` on a clean clone), with integrator 1 drawn and simulated extracted
 (capacitance only) and the rest of the filter from its schematics. Model and noise figures come
 from the model and noise benches of the same run, which simulate their blocks through the run's
 netlists.
@@ -201,7 +202,7 @@ netlists.
    * - thd at -40 C (dBc)
      - at most -55
      - -85.3
-     - -67.1
+     - -67.2
      - -84.8
      - transistors
      - met
@@ -215,7 +216,7 @@ netlists.
    * - offset, sigma of 20 mismatch samples (mV)
      - at most 4
      - 1.26
-     - 1.49
+     - 1.53
      - 1.15
      - transistors
      - met
@@ -306,8 +307,8 @@ netlists.
    * - model_f3db: model against transistors (%)
      - at most 3
      - -0.57
-     - 0.18
-     - -0.59
+     - 0.19
+     - -0.60
      - model
      - met
    * - thd_stretch (dBc)
@@ -326,7 +327,7 @@ netlists.
      - missed at fast (stretch)
 
 The drawn core of integrator 1 has zero DRC errors and matches its schematic in LVS (sign-off run
-of commit 31d0589). It measures 180.7 x 233.3 um (42,141 um2) and extracts to 142 transistors.
+of commit a264a9e). It measures 180.7 x 233.3 um (42,141 um2) and extracts to 142 transistors.
 THD at the twelve crossed corners (ss, ff, sf and fs at both supply ends and both temperature
 ends, `make crossed` on commit 31d0589, integrator 1 extracted, results/crossed.csv) meets the
 row at eleven of them and misses it at ff, 1.08 V, 125 C with -54.0 dBc; sf and fs at 1.08 V,
@@ -365,8 +366,9 @@ of that error in the state. Each term comes from a simulation at the corner of t
        it, its summing nodes at the common mode that the step run shows, fitted as a polynomial
        over 0.5 V of output
    * - incomplete settling
-     - the settling bench's step at 10 MHz against the same step with 200 ns phases; the model's
-       settling errors are those that give the same step errors, measured the same way
+     - the model bench's step run at 10 MHz against the same step with 200 ns phases, whose step
+       errors are also the settle_int1 and settle_int2 rows; the model's settling errors are those
+       that give the same step errors, measured the same way
    * - reset residue and common-mode step
      - summing-node levels at the end of each phase in the 10 MHz step run; the residue is fitted
        against both integrators' outputs
@@ -390,7 +392,7 @@ resistors make thermal noise in .noise. Counting the OTA's 1/f noise in full in 
 where the reset stores part of it, errs high.
 
 The model bench runs the capacitor, step, block and impulse simulations at its corner and prints
-the model's terms with its figures (sign-off run of commit 31d0589, integrator 1 extracted):
+the model's terms with its figures (sign-off run of commit a264a9e, integrator 1 extracted):
 
 .. list-table::
    :header-rows: 1
@@ -405,23 +407,23 @@ the model's terms with its figures (sign-off run of commit 31d0589, integrator 1
      - 53.3, 53.0
    * - step error of the transistors, integrator 1 and 2 (%)
      - 0.01, 0.01
-     - -0.34, -0.14
+     - -0.34, -0.13
      - -0.00, -0.00
    * - the model's settling error, integrator 1 and 2 (% of the output short)
      - -0.00, -0.01
      - 0.20, -0.21
-     - -0.00, -0.01
+     - -0.00, -0.00
    * - common-mode step of the summing node, integrator 1 and 2 (mV)
      - -2.2, -14.9
      - -2.8, -12.1
-     - -1.4, -16.8
+     - -1.5, -16.7
    * - -3 dB frequency of the capacitors alone (kHz)
      - 499.6
      - 499.6
      - 499.7
    * - -3 dB frequency of the model (kHz)
-     - 498.0
-     - 498.2
+     - 497.9
+     - 498.3
      - 497.1
    * - -3 dB frequency of the transistors, 40 cycles of the impulse (kHz)
      - 500.8
@@ -429,8 +431,8 @@ the model's terms with its figures (sign-off run of commit 31d0589, integrator 1
      - 500.1
    * - model_f3db (%)
      - -0.57
-     - 0.18
-     - -0.59
+     - 0.19
+     - -0.60
    * - THD of the model without noise (dBc)
      - -89.5
      - -93.7
@@ -441,14 +443,14 @@ the model's terms with its figures (sign-off run of commit 31d0589, integrator 1
      - 59.7
 
 The reset residues are under 0.07% of either output at every corner. The model reads
--0.59 to 0.18% from the transistors' -3 dB frequency. At the fast corner the
+-0.60 to 0.19% from the transistors' -3 dB frequency. At the fast corner the
 OTA's DC gain falls to 53 dB, which sets the model's THD there.
 
 Noise
 -----
 
 Output noise at 125 C, each term's share at the output in uVrms and the correlation of each pair
-(sign-off run of commit 31d0589, model estimate, integrator 1 extracted):
+(sign-off run of commit a264a9e, model estimate, integrator 1 extracted):
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +546,7 @@ Curves
 ------
 
 `python3 -m hokfilt.plot` draws these. The committed ones come from these runs of the sign-off run
-of commit 31d0589:
+of commit a264a9e:
 
 .. list-table::
    :header-rows: 1

@@ -974,14 +974,14 @@ Four benches judged a block under other conditions than the filter gives it:
   fixed-seed samples at tt the held outp of integrator 1 sat at 0.294, 0.142 and 0.245 V against its
   active 0.450 V, and integrator 2's at 0.472, 0.162 and 0.645 V. Each tie is now set 0.32 VDD plus
   half the differential output of its CI partner (sum_p with outn), a DC servo that the loop cannot
-  see above 100 kHz. With the same samples the held differential outputs are within 1.1 mV of zero,
-  and the phase margins move by at most 0.6 degrees (int1_amplify 77.3, 76.4, 76.2 against 77.3,
+  see above 100 kHz. With the same samples the phase margins move by at most 0.6 degrees (int1_amplify 77.3, 76.4, 76.2 against 77.3,
   76.9, 76.2 degrees). The bench prints each held level against its phase's target (output
   common mode 0.375 VDD amplifying and 0.32 VDD resetting, summing common mode 0.32 VDD), and the
   own row held_levels holds the largest shift to 20 mV: 0.9, 8.4 and 9.0 mV at tt, slow and fast
-  without mismatch. With mismatch the output common mode of the three samples shifts up to
-  24.5 mV, the same CMFB gain that start-up with mismatch shows (entry "Output common mode with
-  mismatch").
+  without mismatch. With the five fixed-seed samples of `make mismatch` (commit a264a9e) the held
+  differential outputs stay within 1.1 mV of zero, but the output common mode shifts by up to
+  24.8 mV, outside 20 mV in three samples: the CMFB's DC gain against mirror mismatch that start-up
+  with mismatch shows (entry "Output common mode with mismatch").
 * The bias bench (benches/blocks/bias.sp) loaded the bias lines with four 4/1 um diodes and was in
   no configuration. It is removed: the start-up bench covers the bias core's start-up in the
   filter, and the bias lines are judged by the rows of the blocks that they feed.
@@ -1033,7 +1033,9 @@ attempts were made:
    response and model runs stay at 1e-4. Two of the seven tone runs (fast at -40 C and at 125 C)
    again stopped at inp. Tried on the run at fast, 125 C, that stopped at 2.205 us: rshunt 1e12,
    abstol 1e-11 and itl4 50 stop at the same instant; vntol 1e-5 or 1 pF on each pin run through.
-   Neither was taken into CI on one case, so the tone runs stay at 1e-4. The offset runs at 5e-4
+   Both were then run at all seven tone points at 5e-4: with vntol 1e-5 the run at tt, 125 C
+   stopped at inp, and with 1 pF on each pin the runs at tt, 27 C and slow, 125 C did. The tone
+   runs stay at 1e-4, where no run has stopped. The offset runs at 5e-4
    give sigmas of 1.265, 1.526 and 1.154 mV at tt, slow and fast against 1.264, 1.490 and 1.155
    (no sample moved by more than 0.18 mV, 4.5% of the row's limit), at 38% less CPU time; the
    start-up and forced-start figures move by less than 1.2 ns. Those three benches keep 5e-4.
@@ -1052,4 +1054,271 @@ attempts were made:
 5. **Scheduling.** signoff starts the runs in the order of the rows, the locked ones first, at most
    as many at once as it is given cores; the locked file fixes that order, so the long tone run of
    the supply row starts after the offset runs.
+
+The clean-clone CI of commit a264a9e (`.ci/run` with an empty HOME) passed in 2449 s (40.8
+minutes) and about 260 CPU-minutes, on a machine as slow as that of commit 8479380 (each tone run
+took 14.8 to 17.3 minutes against 13.5 to 16.1 there and about 10 in the run of commit 31d0589):
+
+.. list-table:: CPU-minutes summed over the run folders of each clean-clone CI
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - 8479380
+     - a264a9e
+   * - thd (reltol 1e-4 in both)
+     - 7
+     - 104.1
+     - 109.1
+   * - offset (reltol 5e-4)
+     - 60
+     - 80.4
+     - 60.8
+   * - startup (reltol 5e-4, record 4 us after 1.08 V)
+     - 6
+     - 56.7
+     - 23.5
+   * - model
+     - 3
+     - 27.6
+     - 23.3
+   * - response
+     - 3
+     - 13.4
+     - 14.1
+   * - settling (removed)
+     - 3
+     - 5.5
+     - 0
+   * - noise
+     - 3
+     - 3.3
+     - 4.6
+   * - forced_start (reltol 5e-4)
+     - 1
+     - 3.1
+     - 2.0
+   * - clockgen (the filter as load)
+     - 3
+     - 2.1
+     - 1.6
+   * - stability
+     - 3
+     - 1.7
+     - 1.5
+   * - the four faults
+     - 16
+     - 13.8
+     - 19.7
+   * - total
+     - 110, 107
+     - 311.8
+     - 260.2
+
+The faults and the noise bench took 40% more time than in the run of 8479380 with unchanged
+benches (the clock fault aside), so the saving on the same machine is larger than the totals show.
+Of the 40.8 minutes, the supply row's tone run at tt, 27 C ran alone for the last nine minutes of
+the specification rows, because signoff starts it after the 60 offset runs. Every figure moved by
+less than a tenth of its margin to its limit, except the clock rows, whose load changed (entry
+above):
+
+.. list-table:: Figures before (clean-clone CI of commit 8479380) and after (clean-clone CI of commit a264a9e)
+   :header-rows: 1
+
+   * - row
+     - points
+     - before
+     - after
+     - largest move
+     - a tenth of the margin
+   * - f3db
+     - tt, slow, fast
+     - 500.8, 497.3, 500.1
+     - 500.8, 497.3, 500.1
+     - 0.004
+     - 2.73
+   * - thd
+     - tt, slow, fast at -40 and 125 C
+     - -85.3, -67.17, -67.15, -66.68, -84.79, -68.68
+     - -85.33, -67.17, -67.17, -66.73, -84.79, -68.68
+     - 0.0509
+     - 1.17
+   * - offset
+     - tt, slow, fast (sigma)
+     - 1.264, 1.49, 1.155
+     - 1.265, 1.526, 1.154
+     - 0.0366
+     - 0.251
+   * - noise
+     - tt, slow, fast at 125 C
+     - 268.9, 254.4, 288.5
+     - 268.9, 254.4, 288.5
+     - 0
+     - 1.15
+   * - pm_int1_amplify
+     - tt, slow, fast
+     - 76.6, 68.65, 74.61
+     - 76.6, 68.65, 74.61
+     - 0.0001
+     - 1.37
+   * - pm_int1_reset
+     - tt, slow, fast
+     - 75.42, 79.42, 70.19
+     - 75.42, 79.42, 70.19
+     - 0
+     - 1.52
+   * - pm_int2_amplify
+     - tt, slow, fast
+     - 95.59, 96.03, 90.62
+     - 95.59, 96.03, 90.62
+     - 0.0001
+     - 3.56
+   * - pm_int2_reset
+     - tt, slow, fast
+     - 94.2, 98.97, 87.51
+     - 94.2, 98.97, 87.51
+     - 0
+     - 3.25
+   * - cm_pm_int1_amplify
+     - tt, slow, fast
+     - 75.66, 80.95, 68.49
+     - 75.66, 80.95, 68.49
+     - 0
+     - 1.35
+   * - cm_pm_int1_reset
+     - tt, slow, fast
+     - 72.93, 76.96, 65.59
+     - 72.93, 76.96, 65.59
+     - 0
+     - 1.06
+   * - cm_pm_int2_amplify
+     - tt, slow, fast
+     - 76.27, 80.34, 69.27
+     - 76.27, 80.34, 69.27
+     - 0
+     - 1.43
+   * - cm_pm_int2_reset
+     - tt, slow, fast
+     - 73.54, 77.68, 66.12
+     - 73.54, 77.68, 66.12
+     - 0
+     - 1.11
+   * - startup_cm
+     - tt, slow, fast at 1 and 10 us
+     - 0.2506, 0.7507, 0.1509, 0, 0.3324, 1.769
+     - 0.2506, 0.7507, 0.1509, 0, 0.3324, 1.769
+     - 3e-06
+     - 0.123
+   * - supply_current
+     - tt
+     - 1.74
+     - 1.74
+     - 3e-05
+     - 0.00602
+   * - model_f3db
+     - tt, slow, fast
+     - -0.5721, 0.182, -0.5932
+     - -0.5746, 0.1893, -0.597
+     - 0.00736
+     - 0.282
+   * - function_tt
+     - tt
+     - -0.3422
+     - -0.3422
+     - 3.6e-05
+     - 0.0158
+   * - function
+     - tt, slow, fast
+     - -0.2992, -0.2409, -0.3669
+     - -0.2993, -0.2403, -0.367
+     - 0.000575
+     - 0.0633
+   * - startup_bias
+     - tt, slow, fast at 1 and 10 us
+     - 0.4031, 0, 0.3391, 0, 0.2721, 0
+     - 0.4031, 0, 0.338, 0, 0.2716, 0
+     - 0.00113
+     - 0.26
+   * - thd_stretch
+     - tt
+     - -81.67
+     - -81.68
+     - 0.0032
+     - 1.67
+   * - sndr_stretch
+     - tt, slow, fast
+     - 61.47, 62.95, 59.7
+     - 61.47, 62.95, 59.7
+     - 0.0002
+     - stretch, missed
+   * - clock_gap
+     - tt, slow, fast
+     - 1.342, 1.664, 1.284
+     - 1.301, 1.586, 1.262
+     - 0.0779
+     - 0.0584
+   * - clock_early1
+     - tt, slow, fast
+     - 0.9948, 1.085, 1.042
+     - 1.057, 1.183, 1.092
+     - 0.0984
+     - 0.0495
+   * - clock_early2
+     - tt, slow, fast
+     - 0.9925, 1.081, 1.04
+     - 0.9846, 1.077, 1.028
+     - 0.0123
+     - 0.0493
+   * - clock_cinj_fall
+     - tt, slow, fast
+     - 1.033, 1.307, 1.01
+     - 1.032, 1.307, 1.003
+     - 0.0067
+     - 0.051
+   * - clock_sample_lead
+     - tt, slow, fast
+     - 1.043, 1.163, 1.071
+     - 1.073, 1.199, 1.101
+     - 0.0353
+     - 0.0543
+   * - settle_int1
+     - tt, slow, fast
+     - 0.008703, -0.3372, -0.002589
+     - 0.009, -0.3374, -0.002496
+     - 0.000296
+     - 0.0663
+   * - settle_int2
+     - tt, slow, fast
+     - 0.007166, -0.136, -0.002104
+     - 0.007609, -0.134, -0.002096
+     - 0.00199
+     - 0.0864
+   * - hold_int1
+     - fast at 1.08 and 1.32 V
+     - 0.00412, 0.0009
+     - 0.00412, 0.0009
+     - 0
+     - 0.00259
+   * - hold_int2
+     - fast at 1.08 and 1.32 V
+     - 0.01927, 0.0042
+     - 0.01927, 0.0042
+     - 0
+     - 0.00107
+   * - recover_int1
+     - slow
+     - 0.6021
+     - 0.6021
+     - 1.9e-05
+     - 0.24
+   * - recover_int2
+     - slow
+     - 0.5509
+     - 0.5509
+     - 6e-06
+     - 0.245
+
+The 300 CPU-minute and 45-minute budgets are met. The specification's 30-minute aim is met only on
+the faster machine; the tone runs' tolerance, the next attempt, needs the cause of the stops at
+inp first.
 

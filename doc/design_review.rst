@@ -7,7 +7,9 @@ result column names the run that produced it and whether the figure comes from t
 the model. R11 to R16 come from the review of the plan changed after the first transistor run, R17
 to R24 from the review of the plan changed for the low-noise OTA, and R25 to R29 from a review of
 that plan as the OTA was built (whole first-stage load under the CMFB, 20 uA cmc diode, 12 um
-fingers), by a reviewer who had only the specification and the changed plan.
+fingers), by a reviewer who had only the specification and the changed plan. R30 to R33 come
+from the review of the benches after the low-noise OTA landed: each asks whether a bench loads and
+clocks its block as the filter does.
 
 .. list-table::
    :header-rows: 1
@@ -73,16 +75,13 @@ fingers), by a reviewer who had only the specification and the changed plan.
      - Faults aim at short rows (stability, own checks), offset runs 25 cycles from a solved
        start. Budget 240 CPU-minutes and 35 minutes on 8 cores.
      - wall time of the whole signoff run, recorded at each landing
-     - Not held with margin: `make test` on a clean clone of commit 31d0589 took 29.1
-       minutes on 8 cores, about 211 CPU-minutes summed over its run folders (thd 70, offset 53,
-       startup 35, model 18, response 9, the four faults 13, the rest 13), against 45 minutes and
-       300 CPU-minutes, and inside the specification's 30-minute aim. The last clean-clone run of
-       the first-cut OTA (commit 3990673) took 79.3 minutes and 548 CPU-minutes (thd 208, offset
-       172, startup 97, response 50) with the same records, except the response record, now cut
-       from 80 to 40 cycles after the impulse. Each whole-filter run takes less than half of its
-       earlier CPU time on the same machine; the cause is not measured (design notes, "CI time"). A
-       second clean-clone run of the same circuit (commit 8479380) took 42.1 minutes and about 312
-       CPU-minutes, so the 300 CPU-minute budget is not held reliably (ci_time in signoff/pending).
+     - Met: `make test` on a clean clone of commit a264a9e took 40.8 minutes on 8 cores and about
+       260 CPU-minutes summed over its run folders (thd 109, offset 61, startup 24, model 23,
+       response 14, the four faults 20, the rest 10), against 45 minutes and 300 CPU-minutes, on a
+       machine where each tone run took 15 to 17 minutes. The run of commit 8479380 on a machine as
+       slow took 42.1 minutes and about 312 CPU-minutes, and that of commit 31d0589 29.1 minutes and
+       about 211 (design notes, "CPU time of the sign-off run"). The specification's 30-minute aim
+       is met only on the faster machine.
    * - R6
      - Cinj1 fell onto a floating summing node
      - Cinj1 followed phi1, so its falling edge came after S1 opened and before the reset network
@@ -91,7 +90,7 @@ fingers), by a reviewer who had only the specification and the changed plan.
      - cinj rises with phi1 and falls only after phi2e has closed the reset network of
        integrator 1.
      - clock_cinj_fall row at every corner; response row
-     - clock_cinj_fall 1.01 to 1.31 ns over the three corners (sign-off run of commit 31d0589, integrator 1 extracted), met.
+     - clock_cinj_fall 1.00 to 1.31 ns over the three corners, with the whole filter as the clock generator's load (clean-clone CI of commit a264a9e, integrator 1 extracted), met.
    * - R7
      - Input network left the C11 plate short of vss
      - One shunt behind two series sections leaves Ron/(2 kohm + Ron) of the input, a gain error
@@ -140,7 +139,7 @@ fingers), by a reviewer who had only the specification and the changed plan.
      - major
      - sample falls a stated margin (0.5 to 2 ns) before phi2e at every corner.
      - clock_sample_lead row at every corner; thd row at the slow corner's hot end
-     - clock_sample_lead 1.04 to 1.16 ns at the three corners (sign-off run of commit 31d0589, integrator 1 extracted), met. THD at ss, 1.08 V, 125 C -66.7 dBc (same run), against -54.5 dBc before, met.
+     - clock_sample_lead 1.07 to 1.20 ns at the three corners, with the whole filter as the clock generator's load (clean-clone CI of commit a264a9e, integrator 1 extracted), met. THD at ss, 1.08 V, 125 C -66.7 dBc (same run), against -54.5 dBc before, met.
    * - R13
      - Held amplify state of the stability bench has no operating point on the real cell
      - With phi1 and phi1e held, the amplifying summing node connects only to capacitors, gates and
@@ -198,8 +197,13 @@ fingers), by a reviewer who had only the specification and the changed plan.
        and by records no longer than their figures need, never by fewer samples, corners or ramps.
        The response record is cut to 40 cycles after the impulse (502.1 against 502.0 kHz with 80,
        40% less CPU, response bench at tt on commit 9b17248).
-     - CI time and CPU-minutes at each landing; the ci_time row in signoff/pending
-     - make test on a clean clone of commit 31d0589 took 29.1 minutes on 8 cores, about 211 CPU-minutes summed over the run folders (design notes, "CI time"); a second run of the same circuit on commit 8479380 took 42.1 minutes and about 312 CPU-minutes, so the budget is not held reliably (ci_time in signoff/pending).
+     - CI time and CPU-minutes at each landing
+     - make test on a clean clone of commit a264a9e took 40.8 minutes on 8 cores and about 260
+       CPU-minutes (312 for commit 8479380 on a machine as slow), with the offset, start-up and
+       forced-start runs at reltol 5e-4, 200 fF on each input pin, start-up records that end 4 us
+       after the supply reaches 1.08 V and the settling bench folded into the model's step run; no
+       figure moved by more than a tenth of its margin (design notes, "CPU time of the sign-off
+       run"). Met; the tone runs stay at reltol 1e-4, because looser ones stopped at inp.
    * - R19
      - Second stage slews the Miller capacitor too at -40 C
      - At 0.2 mA a side the second stage slews the load and the Miller capacitor (7.7 pF) at
@@ -308,6 +312,49 @@ fingers), by a reviewer who had only the specification and the changed plan.
      - None beyond R19: the own rows hold 1% at every corner, and the 0.2% aim at slow stays open.
      - settle_int1 and settle_int2 at slow; thd at slow
      - settle_int1 -0.34% and settle_int2 -0.14% at slow (sign-off run of commit 31d0589, integrator 1 extracted), met against 1%, missed against the 0.2% aim.
+   * - R30
+     - Clock generator bench loaded unlike the filter
+     - Each phase drove one cap_cmim square: sample saw 148 fF where the filter gives it about
+       40 fF (its wire and two ADC sampling switches), so the strobe-lead row was measured on the
+       wrong load.
+     - major
+     - The bench drives the whole filter at a quiet input, with the ADC loads and integrator 1
+       extracted, so each phase sees its own gates, injection capacitors and wiring.
+     - clock rows at every corner; make crossed
+     - Gap 1.30, 1.59 and 1.26 ns, strobe lead 1.07, 1.20 and 1.10 ns at tt, slow and fast
+       (was 1.34, 1.66, 1.28 and 1.04, 1.16, 1.07 ns on the cap_cmim loads), every clock row met
+       (clean-clone CI of commit a264a9e, integrator 1 extracted). make crossed was not rerun with the new bench.
+   * - R31
+     - Start-up clock at full VDD on a ramping supply
+     - The bench drove clk and the ADC's clear at the full VDD from t = 0 while the supply ramped
+       over 1 or 10 us, so clockgen's inputs sat above its own supply.
+     - minor
+     - Clock and clear are unit pulses scaled by the ramping supply.
+     - startup_cm and startup_bias at every corner, both ramps
+     - startup_cm at most 1.77 us and startup_bias at most 0.40 us at every corner and both
+       ramps, each within 1.2 ns of its figure with the old clock (clean-clone CI of commit a264a9e, integrator 1 extracted), met.
+   * - R32
+     - Held levels of the stability bench's amplify state move with mismatch
+     - With the summing nodes tied to one level through 10 H there is no differential DC path, so
+       a mismatched OTA rails its held outputs (0.14 to 0.65 V against 0.45 V in three samples at
+       tt), and the margins are taken at the wrong operating point.
+     - major
+     - Each tie is set to 0.32 VDD plus half the differential output of its CI partner, a DC servo
+       below the loop's band; the bench prints every held level, and the own row held_levels holds
+       the largest shift to 20 mV.
+     - held_levels at every corner; make mismatch
+     - held_levels 0.9, 8.4 and 9.0 mV at tt, slow and fast (clean-clone CI of commit a264a9e,
+       integrator 1 extracted), met. With five fixed-seed samples at tt (`make mismatch` on the same
+       commit) the held differential outputs stay within 1.1 mV and every margin holds, but the
+       output common mode shifts up to 24.8 mV, outside 20 mV in three samples (startup_cm_mismatch
+       in signoff/pending).
+   * - R33
+     - Bias bench in no configuration
+     - benches/blocks/bias.sp loaded the bias lines with four diodes and no row read it.
+     - minor
+     - Removed: the start-up bench covers the bias core in the filter.
+     - startup_bias at every corner
+     - Removed; startup_bias at most 0.40 us at every corner and both ramps (clean-clone CI of commit a264a9e, integrator 1 extracted), met.
 
 Not reviewed: CMFB loop stability in detail, the clock generator's delays over corners, the
 beta multiplier's start-up circuit, 1/f noise, and MIM mismatch.

@@ -23,7 +23,7 @@ inp/inn --> input_reset --> C11 -->+-------------+ v1  C21 +-------------+ outp/
 ## Results
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The transistor, model and noise
-figures below come from the sign-off run of commit 31d0589 (`make test` on a clean clone, through
+figures below come from the sign-off run of commit a264a9e (`make test` on a clean clone, through
 `.ci/run` with an empty HOME). Integrator 1 is drawn and simulated extracted (capacitance only) in
 every bench of `signoff/hokfilt.toml` except the hold bench, which takes switches1 from its
 schematic; the rest of the filter is simulated from its schematics. signoff labels these rows "on
@@ -35,9 +35,9 @@ gives every row with its terms.
 | f3db (kHz) | 470 to 530 | 500.8 | 497.3 | 500.1 | transistors | met |
 | function: DC gain of the impulse response (dB) | -1 to 1 | -0.30 | -0.24 | -0.37 | transistors | met |
 | function_tt: gain of the fs/64 tone (dB) | -0.5 to 0.5 | -0.34 |  |  | transistors | met |
-| thd at -40 C (dBc) | at most -55 | -85.3 | -67.1 | -84.8 | transistors | met |
+| thd at -40 C (dBc) | at most -55 | -85.3 | -67.2 | -84.8 | transistors | met |
 | thd at 125 C (dBc) | at most -55 | -67.2 | -66.7 | -68.7 | transistors | met |
-| offset, sigma of 20 mismatch samples (mV) | at most 4 | 1.26 | 1.49 | 1.15 | transistors | met |
+| offset, sigma of 20 mismatch samples (mV) | at most 4 | 1.26 | 1.53 | 1.15 | transistors | met |
 | noise at 125 C (uVrms, estimate) | at most 300 | 268.9 | 254.4 | 288.5 | model | met |
 | pm_int1_amplify (deg) | at least 55 | 76.6 | 68.7 | 74.6 | transistors | met |
 | pm_int1_reset (deg) | at least 55 | 75.4 | 79.4 | 70.2 | transistors | met |
@@ -50,18 +50,20 @@ gives every row with its terms.
 | startup_cm, 1 us and 10 us ramps (us) | at most 3 | 0.25, 0.75 | 0.15, 0.00 | 0.33, 1.77 | transistors | met |
 | startup_bias, 1 us and 10 us ramps (us) | at most 3 | 0.40, 0.00 | 0.34, 0.00 | 0.27, 0.00 | transistors | met |
 | supply_current at 1.2 V, 27 C (mA) | at most 1.8 | 1.74 |  |  | transistors | met |
-| model_f3db: model against transistors (%) | at most 3 | -0.57 | 0.18 | -0.59 | model | met |
+| model_f3db: model against transistors (%) | at most 3 | -0.57 | 0.19 | -0.60 | model | met |
 | thd_stretch (dBc) | at most -65 | -81.7 |  |  | transistors | met (stretch) |
 | sndr_stretch: model SNDR at 0.8 Vpp (dB) | at least 60 | 61.5 | 62.9 | 59.7 | model | missed at fast (stretch) |
 
 The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
 fast (ff, 1.32 V, 125 C, bcs). The thd row runs at both temperature ends of each corner, the
 offset row with 20 fixed-seed mismatch samples at each corner, and the noise row at 125 C. The
-project's own rows, from the same run, all hold: the clock generator's gap (1.28 to 1.66 ns), early phases (0.99 to 1.08 ns), cinj fall (1.01 to 1.31 ns)
-and strobe lead (1.04 to 1.16 ns) at every corner, the settling error of integrator 1
-(-0.34 to 0.01%) and integrator 2 (-0.14 to 0.01%) at every corner, the S1 hold loss at fast (at most
-0.0041% of CI1 and 0.0193% of CI2, at 1.08 V), and the recovery from both outputs at vdd at slow
-(0.60 and 0.55 us).
+project's own rows, from the same run, all hold: the clock generator's gap (1.26 to 1.59 ns), early
+phases (0.98 to 1.18 ns), cinj fall (1.00 to 1.31 ns) and strobe lead (1.07 to 1.20 ns) at every
+corner, with the whole filter as the generator's load; the step error of integrator 1 (-0.34 to
+0.01%) and integrator 2 (-0.13 to 0.01%) at every corner, from the model bench's step run; the S1
+hold loss at fast (at most 0.0041% of CI1 and 0.0193% of CI2, at 1.08 V); the recovery from both
+outputs at vdd at slow (0.60 and 0.55 us); and the largest shift of a held level in the stability
+bench (0.9, 8.4 and 9.0 mV at tt, slow and fast, against 20 mV).
 
 Both OTAs are low-noise designs: a weak-inversion PMOS pair of 288/0.5 um a side on a 260 uA tail,
 4 pF Miller capacitors with 1.2 kohm nulling resistors, and the whole first-stage load under the
@@ -72,11 +74,14 @@ at minimum length (clock gap) and ota2's Miller capacitors at a quarter (noise) 
 input pair at a quarter of its width no longer moves the noise estimate enough to be caught and
 stays a listed miss (design notes, "Noise fault without effect").
 
-The run ended `SIGNOFF OPEN hokfilt (not signed off): 1 passed; open: faults`; the open item is that fault. `make test` took 29.1 minutes on 8 cores
-(about 211 CPU-minutes summed over the run folders), against the plan's 45 minutes and 300
-CPU-minutes and the specification's 30-minute aim. A second clean-clone run on commit 8479380, with the
-same circuit and the same figures, took 42.1 minutes and about 312 CPU-minutes on a busier machine,
-so the CPU budget is not held with margin; the CI time stays in `signoff/pending`.
+The run ended `SIGNOFF OPEN hokfilt (not signed off): 1 passed; open: faults`; the open item is
+that fault. `make test` took 40.8 minutes on 8 cores and about 260 CPU-minutes summed over the run
+folders, against the plan's 45 minutes and 300 CPU-minutes, on a machine where each tone run took
+15 minutes (10 minutes in the run of commit 31d0589). The offset, start-up and forced-start runs
+use reltol 5e-4, the start-up records end 4 us after the supply reaches 1.08 V, and no bench
+repeats another's run except the model's impulse run (design notes, "CPU time of the sign-off
+run"). The specification's 30-minute aim is not met on such a machine: for the last nine minutes
+the supply row's tone run, which signoff starts after the offset runs, ran alone.
 
 The drawn core (`signoff run signoff/integrator1.toml`, same run) has zero DRC errors and matches
 its schematic in LVS. It measures 180.7 x 233.3 um (42,141 um2) and extracts to 142 transistors.
@@ -149,7 +154,7 @@ view it ran on, and is committed with the target.
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | input | differential input, common mode 0.5 VDD within 0.1 V, 0.8 Vpp full scale, driven through 1 kohm |
+| inp, inn | input | differential input, common mode 0.5 VDD within 0.1 V, 0.8 Vpp full scale, driven through 1 kohm (the benches add 200 fF on each pin for the driving stage's output, pad and wire) |
 | outp, outn | output | differential output, valid at the fall of sample, each loaded by a 1 pF ADC sampling capacitor |
 | clk | input | 10 MHz clock; phi1 follows clk high and phi2 clk low |
 | sample | output | ADC strobe, rises with phi2 and falls 0.5 to 2 ns before phi2e; the output is taken at its fall |
