@@ -331,8 +331,12 @@ of commit a264a9e). It measures 180.7 x 233.3 um (42,141 um2) and extracts to 14
 THD at the twelve crossed corners (ss, ff, sf and fs at both supply ends and both temperature
 ends, `make crossed` on commit 31d0589, integrator 1 extracted, results/crossed.csv) meets the
 row at eleven of them and misses it at ff, 1.08 V, 125 C with -54.0 dBc; sf and fs at 1.08 V,
-125 C give -59.1 and -60.1 dBc, and every other corner -66.7 dBc or better. The tone with
-mismatch (`make thd-mismatch`, results/thd_mismatch.csv) has not been run on the low-noise OTA.
+125 C give -59.1 and -60.1 dBc, and every other corner -66.7 dBc or better. With six fixed-seed
+mismatch samples at tt, 125 C (`make thd-mismatch` on commit a264a9e, integrator 1 extracted,
+results/thd_mismatch.log) THD is -69.9 to -64.6 dBc (sigma 2.0 dB) against -67.2 dBc without
+mismatch. With the input common mode 0.1 V off 0.5 VDD (`make incm` on the same commit,
+results/incm.csv) THD is -81.7 and -81.6 dBc at tt, -74.2 dBc at slow, -40 C (0.1 V high) and
+-68.8 dBc at fast, 125 C (0.1 V low).
 
 .. image:: integrator1_layout.png
    :alt: integrator 1 drawn in Magic, rendered by layout/render.py
@@ -445,6 +449,10 @@ the model's terms with its figures (sign-off run of commit a264a9e, integrator 1
 The reset residues are under 0.07% of either output at every corner. The model reads
 -0.60 to 0.19% from the transistors' -3 dB frequency. At the fast corner the
 OTA's DC gain falls to 53 dB, which sets the model's THD there.
+With 100 fixed-seed mismatch draws of the OTA transfers and noise at tt (`make spectra` on commit
+a264a9e, results/spectra.log; model, without settling errors or reset residues) the long spectrum
+gives an SNDR of 60.98 to 61.67 dB (sigma 0.15 dB), a THD without noise of -91.0 to -87.4 dBc and
+an output noise estimate of 238.7 to 246.6 uVrms at 27 C.
 
 Noise
 -----

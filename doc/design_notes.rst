@@ -1319,6 +1319,35 @@ above):
      - 0.245
 
 The 300 CPU-minute and 45-minute budgets are met. The specification's 30-minute aim is met only on
-the faster machine; the tone runs' tolerance, the next attempt, needs the cause of the stops at
-inp first.
+the faster machine. The stops at inp come from the kit's rppd model: in a copy of the input_reset
+netlist with its four rppd resistors replaced by plain 1 kohm resistors, the tone run at fast,
+125 C and reltol 5e-4 runs past the instant where it stops with the rppd resistors (`signoff sim`
+of a tone deck cut at 2.21 us, commit a264a9e). The rppd resistors stay, as the specification asks
+for the kit's resistors; a tolerance or model setting under which the rppd at the input pin
+converges is the next attempt.
+
+Longer runs of the low-noise design
+-----------------------------------
+
+These ran on commit a264a9e in a clean clone, integrator 1 extracted, and their results files
+name it:
+
+* `make mismatch`: every stability row holds with five fixed-seed samples (pm_int1_amplify 76.2
+  to 77.3 degrees, cm_pm_int2_reset 73.3 to 74.6); held_levels_mismatch is missed in three of five
+  samples (up to 24.8 mV, all of it output common mode), and the third start-up sample again never
+  brings its output common mode within 20 mV (entry "Output common mode with mismatch").
+* `make incm`: THD -81.7 and -81.6 dBc at tt with the input common mode 0.1 V high and low, -74.2
+  dBc at slow, -40 C (high) and -68.8 dBc at fast, 125 C (low). The supply_current figure that the
+  file also shows at those points is not the row, which is set at 1.2 V and 27 C alone.
+* `make thd-mismatch`: THD at tt, 125 C is -69.9 to -64.6 dBc over six samples (sigma 2.0 dB)
+  against -67.2 dBc without mismatch; the tone gain stays within -0.377 to -0.371 dB.
+* The clock generator bench at the twelve crossed corners of sweeps/crossed.toml, with the filter
+  as its load (`signoff sim sweeps/crossed.toml clockgen --corner NAME --at temp=T` for each):
+  gap 0.97 to 2.11 ns, early phases 0.71 to 1.68 ns, cinj fall 0.75 to 1.69 ns and strobe lead
+  0.78 to 1.69 ns, every clock row met (fs, 1.32 V, -40 C and ss, 1.08 V, 125 C at the ends).
+  `make crossed` itself, which also reruns the tone, was not rerun.
+* `make spectra`: the model's long spectrum at tt with 100 fixed-seed mismatch draws of the OTA
+  transfers and noise (no settling errors or reset residues) gives an SNDR of 60.98 to 61.67 dB
+  (sigma 0.15 dB), a THD without noise of -91.0 to -87.4 dBc and an output noise estimate of 238.7
+  to 246.6 uVrms at 27 C. It took about 50 minutes with six draws at a time.
 

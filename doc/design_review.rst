@@ -165,7 +165,7 @@ clocks its block as the filter does.
      - Cinj1 is 2.2 units, drawn as two 1.1-unit squares a side.
      - summing-node level printed by the stability bench; area of the drawn core; the tone at the
        ends of the input common-mode range (make incm)
-     - Cinj1 is 2.2 units (0.554 pF a side in the kit's model). The drawn core passes LVS with it. THD with the input common mode 0.1 V high and low was -83.1 and -82.6 dBc at tt and -77.8 and -73.8 dBc at slow, -40 C and fast, 125 C (make incm, first-cut OTA, before the commit that the results file names); make incm has not been rerun on the low-noise OTA.
+     - Cinj1 is 2.2 units (0.554 pF a side in the kit's model). The drawn core passes LVS with it. THD with the input common mode 0.1 V high and low is -81.7 and -81.6 dBc at tt, -74.2 dBc at slow, -40 C (0.1 V high) and -68.8 dBc at fast, 125 C (0.1 V low) (make incm on commit a264a9e, integrator 1 extracted), met.
    * - R16
      - Output sampling instant defined two ways
      - Read at the fall of phi2e, the output would be taken after integrator 1's reset network
@@ -263,8 +263,9 @@ clocks its block as the filter does.
      - Moved and made to rerun (commit 529c337). make crossed and make mismatch were rerun on
        commit 31d0589 with integrator 1 extracted, and their results files name it: the tone at
        ff, 1.08 V, 125 C misses the row (-54.0 dBc), and one start-up sample with mismatch settles
-       outside the 20 mV window (both in signoff/pending). make incm, make thd-mismatch and make
-       spectra were not rerun.
+       outside the 20 mV window (both in signoff/pending). make mismatch, make incm, make
+       thd-mismatch and make spectra were run on commit a264a9e and their results files name it;
+       make crossed was not rerun.
    * - R25
      - CMFB comparison device out of headroom at the slow corner (review of the built OTA)
      - With the cmc diode at gm/Id 6 the diode-side comparison device would keep saturation at
@@ -323,7 +324,9 @@ clocks its block as the filter does.
      - clock rows at every corner; make crossed
      - Gap 1.30, 1.59 and 1.26 ns, strobe lead 1.07, 1.20 and 1.10 ns at tt, slow and fast
        (was 1.34, 1.66, 1.28 and 1.04, 1.16, 1.07 ns on the cap_cmim loads), every clock row met
-       (clean-clone CI of commit a264a9e, integrator 1 extracted). make crossed was not rerun with the new bench.
+       (clean-clone CI of commit a264a9e, integrator 1 extracted). At the twelve crossed corners
+       the clock bench gives gap 0.97 to 2.11 ns and every other interval 0.71 to 1.69 ns, met
+       (`signoff sim sweeps/crossed.toml clockgen` at each, same commit).
    * - R31
      - Start-up clock at full VDD on a ramping supply
      - The bench drove clk and the ADC's clear at the full VDD from t = 0 while the supply ramped
