@@ -1318,8 +1318,11 @@ above):
      - 6e-06
      - 0.245
 
-The 300 CPU-minute and 45-minute budgets are met. The specification's 30-minute aim is met only on
-the faster machine. The stops at inp come from the kit's rppd model: in a copy of the input_reset
+A second clean-clone CI, of commit 2814a56 (the same code, with docs and results files), passed in
+1966 s (32.8 minutes) and about 200 CPU-minutes (thd 83.5, offset 38.4, model 24.0, startup 17.9,
+response 11.3, the four faults 16.9, the rest 7.7), with every figure equal to that of a264a9e.
+The 300 CPU-minute and 45-minute budgets are met in both runs. The specification's 30-minute aim is
+met only on the faster machine of commit 31d0589. The stops at inp come from the kit's rppd model: in a copy of the input_reset
 netlist with its four rppd resistors replaced by plain 1 kohm resistors, the tone run at fast,
 125 C and reltol 5e-4 runs past the instant where it stops with the rppd resistors (`signoff sim`
 of a tone deck cut at 2.21 us, commit a264a9e). The rppd resistors stay, as the specification asks

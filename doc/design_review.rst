@@ -80,8 +80,9 @@ clocks its block as the filter does.
        response 14, the four faults 20, the rest 10), against 45 minutes and 300 CPU-minutes, on a
        machine where each tone run took 15 to 17 minutes. The run of commit 8479380 on a machine as
        slow took 42.1 minutes and about 312 CPU-minutes, and that of commit 31d0589 29.1 minutes and
-       about 211 (design notes, "CPU time of the sign-off run"). The specification's 30-minute aim
-       is met only on the faster machine.
+       about 211. A second run of the same code (commit 2814a56) took 32.8 minutes and about 200
+       CPU-minutes (design notes, "CPU time of the sign-off run"). The specification's 30-minute
+       aim is not met in these runs.
    * - R6
      - Cinj1 fell onto a floating summing node
      - Cinj1 followed phi1, so its falling edge came after S1 opened and before the reset network
@@ -203,7 +204,8 @@ clocks its block as the filter does.
        forced-start runs at reltol 5e-4, 200 fF on each input pin, start-up records that end 4 us
        after the supply reaches 1.08 V and the settling bench folded into the model's step run; no
        figure moved by more than a tenth of its margin (design notes, "CPU time of the sign-off
-       run"). Met; the tone runs stay at reltol 1e-4, because looser ones stopped at inp.
+       run"); commit 2814a56, the same code, took 32.8 minutes and about 200 CPU-minutes. Met; the
+       tone runs stay at reltol 1e-4, because looser ones stopped at inp.
    * - R19
      - Second stage slews the Miller capacitor too at -40 C
      - At 0.2 mA a side the second stage slews the load and the Miller capacitor (7.7 pF) at

@@ -77,7 +77,9 @@ stays a listed miss (design notes, "Noise fault without effect").
 The run ended `SIGNOFF OPEN hokfilt (not signed off): 1 passed; open: faults`; the open item is
 that fault. `make test` took 40.8 minutes on 8 cores and about 260 CPU-minutes summed over the run
 folders, against the plan's 45 minutes and 300 CPU-minutes, on a machine where each tone run took
-15 minutes (10 minutes in the run of commit 31d0589). The offset, start-up and forced-start runs
+15 minutes (10 minutes in the run of commit 31d0589). A second clean-clone run, of commit 2814a56
+(the same code with the docs and results of this page), took 32.8 minutes and about 200
+CPU-minutes with the same figures. The offset, start-up and forced-start runs
 use reltol 5e-4, the start-up records end 4 us after the supply reaches 1.08 V, and no bench
 repeats another's run except the model's impulse run (design notes, "CPU time of the sign-off
 run"). The specification's 30-minute aim is not met on such a machine: for the last nine minutes
