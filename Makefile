@@ -26,14 +26,16 @@ layout: $(LAYOUT_GDS)
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-main: deps netlist
+main: deps netlist layout
 	$(MAKE) -j2 build/main/response.log build/main/thd.log
 	$(PYTHON) -m hokfilt.plot --runs build/main --out build/main
 
-# the main job's runs at the typical corner, each in its own folder
+# the main job's runs at the typical corner, each in its own folder; the tone runs at 27 C alone,
+# where the thd row would add both ends of the temperature range
+MAIN_AT_thd = --at temp=27
 build/main/%.log: FORCE
 	@mkdir -p $(@D)
-	signoff sim signoff/hokfilt.toml $* --corner tt --out build/main/$* > $@ 2>&1; status=$$?; cat $@; exit $$status
+	signoff sim signoff/hokfilt.toml $* --corner tt $(MAIN_AT_$*) --out build/main/$* > $@ 2>&1; status=$$?; cat $@; exit $$status
 
 # the datasheet's plots in doc/: the main job's runs, and the model, noise and start-up benches at tt
 plots: main layout

@@ -70,8 +70,10 @@ lsb2p sb2p tie_b2p 10
 lsb2n sb2n tie_b2n 10
 
 * the floating CI plate of each resetting integrator has no DC path, so every node gets
-* 1e12 ohm to ground; without it the operating point fell back to a transient one
-.option method=gear reltol=1e-4 rshunt=1e12
+* 1e12 ohm to ground; without it the operating point fell back to a transient one. The slow
+* common-mode path needs more Newton iterations than the default 100, and a transient operating
+* point leaves the 10 H ties short of their levels
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ C {lab_pin.sym} 1200 250 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 1160 280 0 0 {name=l10 lab=clk_b}
 C {lab_pin.sym} 1200 310 0 0 {name=l11 lab=clk_buf}
 C {lab_pin.sym} 1200 280 0 0 {name=l12 lab=vdd}
-T {input buffer: one NOR input load} 1250 270 0 0 0.2 0.2 {}
+T {input buffer: two NOR input loads} 1250 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 400 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l13 lab=clk_buf}
 C {lab_pin.sym} 1160 400 0 0 {name=l14 lab=clk_b}
@@ -414,49 +414,52 @@ C {lab_pin.sym} 3400 2330 0 0 {name=l257 lab=vdd}
 C {lab_pin.sym} 3360 2360 0 0 {name=l258 lab=gap1_2}
 C {lab_pin.sym} 3400 2390 0 0 {name=l259 lab=inject_b_stack}
 C {lab_pin.sym} 3400 2360 0 0 {name=l260 lab=vdd}
-T {injection latch: series P at 4x N} 3450 2350 0 0 0.2 0.2 {}
+T {injection NOR: series P at 4x N} 3450 2350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3380 2480 0 0 {name=M66 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3400 2450 0 0 {name=l261 lab=inject_b_stack}
-C {lab_pin.sym} 3360 2480 0 0 {name=l262 lab=inject}
+C {lab_pin.sym} 3360 2480 0 0 {name=l262 lab=inject_tail}
 C {lab_pin.sym} 3400 2510 0 0 {name=l263 lab=inject_b}
 C {lab_pin.sym} 3400 2480 0 0 {name=l264 lab=vdd}
-T {injection latch: series P at 4x N} 3450 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3380 2600 0 0 {name=M67 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {injection NOR: series P at 4x N} 3450 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3380 2600 0 0 {name=M67 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3400 2570 0 0 {name=l265 lab=inject_b}
 C {lab_pin.sym} 3360 2600 0 0 {name=l266 lab=gap1_2}
 C {lab_pin.sym} 3400 2630 0 0 {name=l267 lab=vss}
 C {lab_pin.sym} 3400 2600 0 0 {name=l268 lab=vss}
-T {injection latch: set from the phase-1 chain} 3450 2590 0 0 0.2 0.2 {}
+T {injection NOR: 0.4 um keeps the cinj rise on phi1} 3450 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3880 2600 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3900 2570 0 0 {name=l269 lab=inject_b}
-C {lab_pin.sym} 3860 2600 0 0 {name=l270 lab=inject}
+C {lab_pin.sym} 3860 2600 0 0 {name=l270 lab=inject_tail}
 C {lab_pin.sym} 3900 2630 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 3900 2600 0 0 {name=l272 lab=vss}
-T {injection latch: set from the phase-1 chain} 3950 2590 0 0 0.2 0.2 {}
+T {injection NOR: holds inject_b low in the tail} 3950 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4480 2360 0 0 {name=M69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 2330 0 0 {name=l273 lab=vdd}
 C {lab_pin.sym} 4460 2360 0 0 {name=l274 lab=clear}
-C {lab_pin.sym} 4500 2390 0 0 {name=l275 lab=inject_stack}
+C {lab_pin.sym} 4500 2390 0 0 {name=l275 lab=inject_tail_stack}
 C {lab_pin.sym} 4500 2360 0 0 {name=l276 lab=vdd}
-T {injection latch: series P at 4x N} 4550 2350 0 0 0.2 0.2 {}
+T {tail NOR: series P at 4x N} 4550 2350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4480 2480 0 0 {name=M70 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4500 2450 0 0 {name=l277 lab=inject_stack}
-C {lab_pin.sym} 4460 2480 0 0 {name=l278 lab=inject_b}
-C {lab_pin.sym} 4500 2510 0 0 {name=l279 lab=inject}
+C {lab_pin.sym} 4500 2450 0 0 {name=l277 lab=inject_tail_stack}
+C {lab_pin.sym} 4460 2480 0 0 {name=l278 lab=clk_buf}
+C {lab_pin.sym} 4500 2510 0 0 {name=l279 lab=inject_tail}
 C {lab_pin.sym} 4500 2480 0 0 {name=l280 lab=vdd}
-T {injection latch: series P at 4x N} 4550 2470 0 0 0.2 0.2 {}
+T {tail NOR: series P at 4x N} 4550 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4480 2600 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4500 2570 0 0 {name=l281 lab=inject}
+C {lab_pin.sym} 4500 2570 0 0 {name=l281 lab=inject_tail}
 C {lab_pin.sym} 4460 2600 0 0 {name=l282 lab=clear}
 C {lab_pin.sym} 4500 2630 0 0 {name=l283 lab=vss}
 C {lab_pin.sym} 4500 2600 0 0 {name=l284 lab=vss}
-T {injection latch: cleared after phi2e} 4550 2590 0 0 0.2 0.2 {}
+T {tail NOR: cinj falls on clear} 4550 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4980 2600 0 0 {name=M72 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5000 2570 0 0 {name=l285 lab=inject}
-C {lab_pin.sym} 4960 2600 0 0 {name=l286 lab=inject_b}
+C {lab_pin.sym} 5000 2570 0 0 {name=l285 lab=inject_tail}
+C {lab_pin.sym} 4960 2600 0 0 {name=l286 lab=clk_buf}
 C {lab_pin.sym} 5000 2630 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 5000 2600 0 0 {name=l288 lab=vss}
-T {injection latch: cleared after phi2e} 5050 2590 0 0 0.2 0.2 {}
+T {tail NOR: holds the tail low while clk is high} 5050 2590 0 0 0.2 0.2 {}
+T {cinj is gap1_2 OR (clk low AND clear low), with no feedback loop. Keep it so: a cross-coupled
+latch here let Newton diverge to NaN whenever a long time step landed on its flip.
+inject_tail must be up before gap1_2 falls: two fast stages from clk_b against three, two of them slow.} 3380 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 2920 0 0 {name=M73 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 2890 0 0 {name=l289 lab=vdd}
 C {lab_pin.sym} 60 2920 0 0 {name=l290 lab=inject_b}

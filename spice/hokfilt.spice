@@ -8,15 +8,15 @@
 
 .subckt hokfilt vdd vss inp inn outp outn clk sample
 xclock clk phi1 phi1e phi2 phi2e cinj sample vdd vss clockgen
-xbias ib_ota1 ib_cm1 ib_ota2 ib_cm2 vdd vss bias
+xbias iptat1 iconst1 iptat2 iconst2 vdd vss bias
 xref vocm_act vocm_rst vrefcm vx vdd vss cmref
 xinput inp inn c11p c11n phi1 vss input_reset
 
 * the cross from integrator 2 back to integrator 1 sets the resonator's sign; each OTA output
 * pin joins its integrator's output, and the summing-node pins stay open
-xint1 c11p c11n outn outp v1p v1n v1p v1n sum1p sum1n phi1 phi1e phi2 phi2e cinj ib_ota1 ib_cm1 vrefcm vx vdd vss
+xint1 c11p c11n outn outp v1p v1n v1p v1n sum1p sum1n phi1 phi1e phi2 phi2e cinj iptat1 iconst1 vrefcm vx vdd vss
 + integrator1
-xint2 v1p v1n outp outn outp outn sum2p sum2n phi1 phi1e phi2 phi2e ib_ota2 ib_cm2 vrefcm vx vdd vss integrator2
+xint2 v1p v1n outp outn outp outn sum2p sum2n phi1 phi1e phi2 phi2e iptat2 iconst2 vrefcm vx vdd vss integrator2
 
 * wire load estimates
 cw_c11p c11p vss 15f

@@ -1,15 +1,12 @@
 * second ORST integrator: active in phi2, reset in phi1, lossy through CQ2
 
-.include ../build/netlist/ota2.spice
-.include ../build/netlist/cmfb2.spice
-.include ../build/netlist/switches2.spice
 .include ../build/netlist/caps2.spice
 
-.subckt integrator2 inp inn outp outn ota_outp ota_outn sum_p sum_n phi1 phi1e phi2 phi2e ibias icm vrefcm vx vdd
+.subckt integrator2 inp inn outp outn ota_outp ota_outn sum_p sum_n phi1 phi1e phi2 phi2e iptat iconst vrefcm vx vdd
 + vss
-xota sum_p sum_n ota_outp ota_outn cmc ibias vdd vss ota2
-xcmfb outp outn cmc vrefcm vx phi1 phi2 icm vdd vss cmfb2
-xswitch sum_p sum_n hold_p hold_n outp outn phi1e phi2e vss switches2
+xota sum_p sum_n ota_outp ota_outn cmc iptat iconst vdd vss ota
+xcmfb outp outn cmc vrefcm vx phi1 phi2 iptat vdd vss cmfb
+xswitch sum_p sum_n hold_p hold_n outp outn phi1e phi2e vss switches
 xcap inp inn sum_p sum_n hold_p hold_n outp outn vss caps2
 
 * wire loads: the extracted integrator 1 scaled by the arrays (48 against 100 cap_cmim cells),

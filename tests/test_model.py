@@ -308,12 +308,12 @@ def test_model_tone_record_is_seeded():
 
 def test_assemble_leaves_out_cells_the_netlist_provides(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt integrator1 a b\n.ends\n.subckt ota2 a b\n.ends\n")
+    netlist.write_text(".subckt integrator1 a b\n.ends\n.subckt ota a b\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     deck = blocks.assemble(blocks.ROOT / "benches" / "model" / "noise.sp", header, netlist, {"vsum1": "0.4"})
     assert ".subckt integrator2" in deck
-    assert ".subckt ota2" not in deck and ".subckt integrator1" not in deck
+    assert ".subckt ota" not in deck and ".subckt integrator1" not in deck
     assert ".param vsum1=0.4" in deck
     with pytest.raises(blocks.SimulationError, match="no .param"):
         blocks.assemble(blocks.ROOT / "benches" / "model" / "noise.sp", header, netlist, {"nothing": "1"})

@@ -9,7 +9,7 @@ SCHEMATICS = sorted((ROOT / "cells").glob("*.sch"))
 
 def test_every_leaf_cell_has_a_schematic():
     names = {path.stem for path in SCHEMATICS}
-    assert {"ota1", "ota2", "cmfb1", "cmfb2", "switches1", "switches2", "caps1", "caps2",
+    assert {"ota", "cmfb", "switches", "caps1", "caps2",
             "input_reset", "clockgen", "bias", "cmref"} <= names
 
 

@@ -5,10 +5,10 @@ vhold hold 0 0
 vocm ocm 0 {0.32*vdd}
 
 * reset network closed, so each summing node sits at the reset level while CI floats
-x1 sum1p sum1n hold1p hold1n ocm ocm reset hold 0 switches1
+x1 sum1p sum1n hold1p hold1n ocm ocm reset hold 0 switches
 xci1p hold1p ocm cap_cmim w=60.55u l=60.55u m=1
 xci1n hold1n ocm cap_cmim w=60.55u l=60.55u m=1
-x2 sum2p sum2n hold2p hold2n ocm ocm reset hold 0 switches2
+x2 sum2p sum2n hold2p hold2n ocm ocm reset hold 0 switches
 xci2p hold2p ocm cap_cmim w=38.73u l=38.73u m=1
 xci2n hold2n ocm cap_cmim w=38.73u l=38.73u m=1
 
