@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 
-.PHONY: all deps netlist layout main plots test pytest signoff crossed incm mismatch spectra thd-mismatch clean FORCE
+.PHONY: all deps netlist layout main plots test pytest signoff crossed incm mismatch spectra thd-mismatch ramp clean FORCE
 
 all: main
 
@@ -62,8 +62,9 @@ signoff: netlist layout
 REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git status --porcelain --untracked-files=no -- . ':!results' | grep -q . && echo -dirty)
 STAMP = echo '\# commit $(REVISION), integrator 1 extracted, the rest schematic'
 
-# crossed corners: the clock generator and the tone at each corner's own temperature, CROSSED_JOBS
-# at a time (CROSSED_ONLY runs a subset, and the results files then hold only those corners)
+# crossed corners: the clock generator, the tone and the model bench (settling and the model's
+# agreement) at each corner's own temperature, CROSSED_JOBS at a time (CROSSED_ONLY runs a subset,
+# and the results files then hold only those corners)
 CROSSED_ONLY ?=
 crossed: netlist layout
 	rm -rf build/crossed build/crossed.stamp
@@ -71,7 +72,7 @@ crossed: netlist layout
 	$(STAMP) > build/crossed.stamp
 	awk -F' = ' -v only=" $(CROSSED_ONLY) " '/^name/ {name = $$2; gsub(/"/, "", name)} \
 	  /^temp/ && (only == "  " || index(only, " " name " ")) {print name, $$2}' sweeps/crossed.toml | \
-	xargs -P $(CROSSED_JOBS) -n 2 sh -c 'signoff sim -j 1 sweeps/crossed.toml clockgen thd --corner $$0 --at temp=$$1 \
+	xargs -P $(CROSSED_JOBS) -n 2 sh -c 'signoff sim -j 1 sweeps/crossed.toml clockgen thd model bias --corner $$0 --at temp=$$1 \
 	  --out build/crossed/$$0 > build/crossed/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/crossed/$$0.log'
 	{ cat build/crossed.stamp; echo "row,where,value,unit,netlist"; \
 	  for file in build/crossed/*/spec/values.csv; do tail -n +2 $$file; done; } > results/crossed.csv
@@ -122,6 +123,21 @@ thd-mismatch: netlist layout
 	  --out build/thd_mismatch > build/thd_mismatch.log 2>&1 || echo "signoff sim exited $$?" >> build/thd_mismatch.log
 	cat build/thd_mismatch.stamp build/thd_mismatch/spec/values.csv > results/thd_mismatch.csv
 	{ cat build/thd_mismatch.stamp; grep -E '^thd|^row|exited' build/thd_mismatch.log; } > results/thd_mismatch.log
+
+# start-up from a supply that a soft-starting regulator ramps over 100 us, at the four locked
+# corners; the output common mode is judged against 0.375 of the supply at each strobe, which at
+# fast still rises for 18 us after 1.08 V
+RAMP_JOBS ?= 4
+ramp: netlist layout
+	rm -rf build/ramp build/ramp.stamp
+	@mkdir -p build/ramp results
+	$(STAMP) > build/ramp.stamp
+	printf '%s\n' tt slow fast fast_low | \
+	xargs -P $(RAMP_JOBS) -n 1 sh -c 'signoff sim -j 1 signoff/hokfilt.toml startup --corner $$0 --at ramp_us=100 --samples 0 \
+	  --out build/ramp/$$0 > build/ramp/$$0.log 2>&1 || echo "$$0: signoff sim exited $$?" >> build/ramp/$$0.log'
+	{ cat build/ramp.stamp; echo "row,where,value,unit,netlist"; \
+	  for file in build/ramp/*/spec/values.csv; do tail -n +2 $$file; done; } > results/ramp.csv
+	{ cat build/ramp.stamp; cat build/ramp/*.log | grep -E '^row|^startup|exited'; } > results/ramp.log
 
 clean:
 	rm -rf build

@@ -62,8 +62,12 @@ xadcn_b fb2n adc_b cap_cmim w=25.8e-6 l=25.8e-6 m=1
 vsum sum_dc 0 {0.32*vdd}
 bta1p tie_a1p 0 v = v(sum_dc) + 0.5*(v(oa1n) - v(oa1p))
 bta1n tie_a1n 0 v = v(sum_dc) + 0.5*(v(oa1p) - v(oa1n))
-btb2p tie_b2p 0 v = v(sum_dc) + 0.5*(v(ob2n) - v(ob2p))
-btb2n tie_b2n 0 v = v(sum_dc) + 0.5*(v(ob2p) - v(ob2n))
+btb2p tie_b2p 0 v = v(sum_dc) + 0.5*(v(ob2n) - v(ob2p) + v(swing))
+btb2n tie_b2n 0 v = v(sum_dc) + 0.5*(v(ob2p) - v(ob2n) - v(swing))
+
+* the servo's differential target for integrator 2's held outputs, 0 for the loops; at 0.4 V
+* outn sits at the low end of the full-scale swing
+vswing swing 0 0
 lsa1p sa1p tie_a1p 10
 lsa1n sa1n tie_a1n 10
 lsb2p sb2p tie_b2p 10
@@ -190,5 +194,19 @@ foreach index 1 2 3 4
     echo "note: {$loop}{$suffix} loop gain at 100 kHz $&dc_db dB, phase $&dc_phase deg"
   end
 end
+
+* integrator 2's second stage at the low end of the full-scale swing: the driver of outn against
+* the kit's saturation voltage, and its gain against the middle of the swing
+let gain_mid = @n.xint2_b.xota.xm14.nsg13_lv_nmos[gm]/@n.xint2_b.xota.xm14.nsg13_lv_nmos[gds]
+set gain_mid = "$&gain_mid"
+alter vswing dc = 0.4
+op
+let swing_dm = 1e3*(v(ob2p) - v(ob2n))
+let spare = 1e3*(@n.xint2_b.xota.xm14.nsg13_lv_nmos[vds] - @n.xint2_b.xota.xm14.nsg13_lv_nmos[vdss])
+let gain_low = @n.xint2_b.xota.xm14.nsg13_lv_nmos[gm]/@n.xint2_b.xota.xm14.nsg13_lv_nmos[gds]
+let gain_ratio = gain_low/$gain_mid
+echo "int2_swing_dm_mv = $&swing_dm"
+echo "int2_swing_low_spare_mv = $&spare"
+echo "int2_swing_low_gain_ratio = $&gain_ratio"
 .endc
 .end

@@ -161,14 +161,16 @@ def settled_value(samples, resolution=1e-6):
 
 
 def settle_time(instants, values, target, tolerance, start):
-    """Time after start until values stay within tolerance of target; zero when already there."""
+    """Time after start until values stay within tolerance of target, a level or one per instant;
+    zero when already there."""
     instants = np.asarray(instants, dtype=float)
     values = np.asarray(values, dtype=float)
     if instants.size == 0 or instants.size != values.size:
         raise MeasurementError("settling needs matching, non-empty instants and values")
+    target = np.broadcast_to(np.asarray(target, dtype=float), values.shape)
     outside = np.nonzero(np.abs(values - target) > tolerance)[0]
     if outside.size and outside[-1] == values.size - 1:
-        raise MeasurementError(f"never settled within {tolerance:g} of {target:g} by {instants[-1]:g}")
+        raise MeasurementError(f"never settled within {tolerance:g} of {target[-1]:g} by {instants[-1]:g}")
     if outside.size == 0:
         return 0.0
     return max(0.0, instants[outside[-1] + 1] - start)

@@ -41,11 +41,13 @@ def spectrum(folder, vdd):
     return 10 * np.log10(np.maximum(power / power.max(), 1e-16))
 
 
-def run_folder(runs, bench, where):
-    folder = runs / bench / "spec" / bench / where
-    if not folder.is_dir():
-        raise measure.MeasurementError(f"{folder}: no run of {bench} at {where}")
-    return folder
+def run_folder(runs, bench, where, *others):
+    """The run of a bench at a point, or at the first of the other names that exists."""
+    for name in (where,) + others:
+        folder = runs / bench / "spec" / bench / name
+        if folder.is_dir():
+            return folder
+    raise measure.MeasurementError(f"{runs / bench}: no run of {bench} at {where}")
 
 
 def save(figure, path):
@@ -121,7 +123,7 @@ def main(argv=None):
     written = []
     try:
         response = impulse(run_folder(runs, "response", "tt"), vdd)
-        tone = spectrum(run_folder(runs, "thd", "tt"), vdd)
+        tone = spectrum(run_folder(runs, "thd", "tt_temp_27.0", "tt"), vdd)
         model_impulse = None
         if args.more:
             more = Path(args.more)

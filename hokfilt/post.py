@@ -86,14 +86,17 @@ def startup(folder, vdd):
     instants = strobes(table, vdd)
     instants = instants[instants > start - 1e-6]
     common = 0.5 * (measure.sample(time, table["v(outp)"], instants) + measure.sample(time, table["v(outn)"], instants))
-    cm_settle = measure.settle_time(instants, common, CM_RATIO * vdd, CM_TOLERANCE, start)
+    # a slow ramp is still rising after 1.08 V, so the target follows the supply at each strobe
+    target = CM_RATIO * measure.sample(time, table["v(vdd)"], instants)
+    cm_settle = measure.settle_time(instants, common, target, CM_TOLERANCE, start)
+    cm_error = common[-1] - target[-1]
 
     core = table["v(xdut.xbias.nres)"]
     final = core[-1]
     if final <= 0:
         raise measure.MeasurementError("the bias core carries no current at the end")
     bias_settle = measure.settle_time(time, core, final, 0.1 * final, start)
-    return {"cm_settle_us": cm_settle * 1e6, "bias_settle_us": bias_settle * 1e6}
+    return {"cm_settle_us": cm_settle * 1e6, "bias_settle_us": bias_settle * 1e6, "cm_error_mv": cm_error * 1e3}
 
 
 def integrator_samples(path, vdd):

@@ -1,5 +1,8 @@
 * second ORST integrator: active in phi2, reset in phi1, lossy through CQ2
 
+.include ../build/netlist/ota.spice
+.include ../build/netlist/cmfb.spice
+.include ../build/netlist/switches.spice
 .include ../build/netlist/caps2.spice
 
 .subckt integrator2 inp inn outp outn ota_outp ota_outn sum_p sum_n phi1 phi1e phi2 phi2e iptat iconst vrefcm vx vdd

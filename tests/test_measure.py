@@ -124,6 +124,17 @@ def test_settle_is_clamped_at_zero_when_already_settled():
     assert measure.settle_time(instants, np.zeros(5), 0.0, 0.02, 0.0) == 0.0
 
 
+def test_settle_follows_a_moving_target():
+    instants = np.arange(6) * 1e-7
+    target = np.linspace(0.40, 0.45, 6)
+    values = np.array([0.30, 0.35, 0.42, 0.425, 0.44, 0.45])
+    # against the final level alone the fourth sample still looks 25 mV off
+    assert measure.settle_time(instants, values, target, 0.02, 0.0) == pytest.approx(2e-7)
+    assert measure.settle_time(instants, values, 0.45, 0.02, 0.0) == pytest.approx(4e-7)
+    with pytest.raises(measure.MeasurementError, match="0.45"):
+        measure.settle_time(instants, values - 0.1, target, 0.02, 0.0)
+
+
 def test_settle_fails_when_never_settled():
     with pytest.raises(measure.MeasurementError):
         measure.settle_time(np.arange(4.0), np.array([0.0, 0.0, 0.0, 1.0]), 0.0, 0.1, 0.0)
@@ -257,3 +268,29 @@ def test_settling_error_of_no_samples_fails():
 def test_settling_needs_its_reference_run(tmp_path):
     with pytest.raises(measure.MeasurementError, match="settling"):
         post.settling(tmp_path, 1.2)
+
+
+def startup_table(path, ramp, offset):
+    """A start-up record: the supply ramps to 1.2 V, the strobe falls every 100 ns, and the output
+    common mode sits offset above 0.375 of the supply from 1 us on."""
+    time = np.arange(0, 5e-6, 1e-9)
+    vdd = np.minimum(time / ramp, 1.0) * 1.2
+    sample = np.where((time % 100e-9) < 50e-9, 1.2, 0.0)
+    common = np.where(time < 1e-6, 0.0, 0.375 * vdd + offset)
+    core = np.minimum(time / 1e-6, 1.0) * 0.04
+    rows = np.column_stack([time, vdd, sample, common + 0.1, common - 0.1, core])
+    header = "time v(vdd) v(sample) v(outp) v(outn) v(xdut.xbias.nres)"
+    np.savetxt(path / "startup.txt", rows, header=header, comments="")
+
+
+def test_startup_settles_against_the_ramping_supply(tmp_path):
+    from hokfilt import post
+    # the supply passes 1.08 V at 3.6 us and still rises, so a fixed 0.45 V target would count the
+    # samples up to 3.8 us as unsettled
+    startup_table(tmp_path, 4e-6, 0.005)
+    figures = post.startup(tmp_path, 1.2)
+    assert figures["cm_settle_us"] == 0.0
+    assert figures["cm_error_mv"] == pytest.approx(5.0, abs=0.05)
+    startup_table(tmp_path, 4e-6, -0.03)
+    with pytest.raises(measure.MeasurementError, match="never settled"):
+        post.startup(tmp_path, 1.2)

@@ -56,3 +56,11 @@ ea1 st1 0 oa1p oa1n 1
 es1 state1 st1 xint1_a.hold_p xint1_a.hold_n 1
 eb2 st2 0 ob2p ob2n 1
 es2 state2 st2 xint2_b.hold_p xint2_b.hold_n 1
+
+* the floating CI plates of each resetting integrator, tied through 1 MH to the reset level: a DC
+* path, so that no operating point rests on rshunt alone, and open for the noise runs, whose
+* resonance with CI falls near 70 Hz
+lh1bp xint1_b.hold_p rst_b 1e6
+lh1bn xint1_b.hold_n rst_b 1e6
+lh2ap xint2_a.hold_p rst_a 1e6
+lh2an xint2_a.hold_n rst_a 1e6
