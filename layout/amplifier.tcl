@@ -211,17 +211,9 @@ proc amplifier::mim_bottom {x top_edge y} {
     stack $x $y 3 5
 }
 
-# top plate: a topmetal1 tab north, TopVia1 onto a metal5 island and down to metal4 at y
-proc amplifier::mim_top {x inner y} {
-    vwire m6 $x $inner [expr {$y + 1000}] 2000
-    rect m5 [expr {$x - 600}] [expr {$y - 600}] [expr {$x + 600}] [expr {$y + 600}]
-    rect via5 [expr {$x - 310}] [expr {$y - 310}] [expr {$x + 310}] [expr {$y + 310}]
-    via via4 $x $y
-}
-
-proc draw_switches1 {} {
+proc draw_switches {} {
     namespace path ::amplifier
-    load switches1
+    load switches
 
     # transistors: gates on the reset line below, stripes strapped above
     set row 4000
@@ -302,171 +294,225 @@ proc draw_switches1 {} {
     pin vss m1 -250 [expr {$ring_y - 250}] 250 [expr {$ring_y + 250}]
 }
 
-proc draw_cmfb1 {} {
+proc draw_cmfb {} {
     namespace path ::amplifier
-    load cmfb1
+    load cmfb
     set east 29800
 
-    # nmos row: diodes, bias mirror; gates up, stripes down
-    set nrow 6000
-    set gate_n 8700
-    set n1 3300
-    set n2 2600
-    set diode {3780 1500 1}
-    set diode_y [below [expr {$gate_n - 675}] $diode]
-    set m7 [sized sg13_lv_nmos M7 2500 $diode_y $diode top viagate 0]
-    set m8 [sized sg13_lv_nmos M8 6400 $diode_y $diode top viagate 0]
-    set m1 [mos sg13_lv_nmos M1 14330 $nrow 2000 3000 1 top viagate 0]
-    set m2 [mos sg13_lv_nmos M2 19630 $nrow 2000 3000 1 top viagate 0]
-    strap $m7 {cmc vss} [dict create cmc $n1 vss $n2]
-    strap $m8 {cmr vss} [dict create cmr $n1 vss $n2]
-    strap $m1 {ibias vss} [dict create ibias $n1 vss $n2]
-    strap $m2 {bp vss} [dict create bp $n1 vss $n2]
-    foreach dev [list $m7 $m8 $m1 $m2] {
-        gate_tap $dev [gate_x $dev [expr {[dict get $dev nf] / 2}]] $gate_n
-    }
-    hwire m3 2300 2800 $gate_n 400
-    hwire m3 5260 6600 $gate_n 400
-    hwire m3 14130 $east $gate_n 400
-    hwire m3 [stripe_x $m7 0] 2800 $n1 400
-    hwire m3 [stripe_x $m1 0] [expr {[gate_x $m1 0] + 200}] $n1 400
-
-    # pmos row: comparison pair in its own well on ctail, tail source and its diode
-    set prow 14500
-    set p1 9400
-    set p2 10100
-    set p3 10800
-    set g1 18200
-    set g2 18900
-    set pair [mos sg13_lv_pmos M5 4000 $prow 4000 260 4 top conn_gates 0]
-    set m4 [mos sg13_lv_pmos M4 9480 $prow 2000 260 4 top]
-    set m3 [mos sg13_lv_pmos M3 13000 $prow 2000 260 1 top]
-    strap $pair {cmc ctail cmr ctail cmc} [dict create cmc $p1 ctail $p2 cmr $p3]
-    strap $m4 {vdd ctail vdd ctail vdd} [dict create vdd $p1 ctail $p2]
-    strap $m3 {bp vdd} [dict create bp $p3 vdd $p1]
-    foreach k {0 3} { gate_tap $pair [gate_x $pair $k] $g1 }
-    foreach k {1 2} { gate_tap $pair [gate_x $pair $k] $g2 }
-    gate_tap $m4 [gate_x $m4 2] $g1
-    gate_tap $m3 [gate_x $m3 0] $g1
-    hwire m3 [expr {[gate_x $pair 0] - 200}] [expr {[gate_x $pair 3] + 200}] $g1 400
-    hwire m3 0 [expr {[gate_x $pair 2] + 200}] $g2 400
-    hwire m3 9600 13200 $g1 400
-    hwire m3 0 5480 $p1 400
-    hwire m3 10000 $east $p1 400
-    hwire m3 1680 [stripe_x $m4 1] $p2 400
-    hwire m3 3800 5660 $p3 400
-    hwire m3 12480 18140 $p3 400
-
-    # diode and mirror links on metal4
-    foreach {x low high} [list 2600 $n1 $p1 5460 $n1 $p3 14330 $n1 $gate_n 12680 $p3 $g1 17940 $n1 $p3] {
-        vwire m4 $x $low $high 400
-        via via3 $x $low
-        via via3 $x $high
-    }
-    via via3 2600 $gate_n
-    via via3 5460 $gate_n
-
-    # wells and substrate ties
-    set x [ring_tap $pair left $prow 4]
-    vwire m4 $x $p2 $prow 400
-    via via3 $x $p2
-    set x [ring_tap $m3 right $prow 4]
-    vwire m4 $x $p1 $prow 400
-    via via3 $x $p1
-    hwire m1 [expr {[dict get $m4 right] - 150}] [expr {[dict get $m3 left] + 150}] $prow 500
-    foreach {a b} [list $m7 $m8 $m8 $m1 $m1 $m2] {
-        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $nrow 500
-    }
-    set x [ring_tap $m7 left $nrow 3]
-    vwire m3 $x $n2 $nrow 400
-    hwire m3 0 $east $n2 400
-
-    # sense capacitors, their bottom plates on the sense line
-    set sense 19600
-    set cap_y 25600
-    set top_y 32900
-    foreach {name x} {C1 5000 C2 15000} {
-        mim $name $x $cap_y 8000
-        mim_bottom $x [expr {$cap_y - 4600}] $sense
-        mim_top $x [expr {$cap_y + 3000}] $top_y
-    }
-    vwire m3 5000 $g1 $sense 400
-    hwire m3 5000 29200 $sense 400
-    via via3 5000 $top_y
-    hwire m3 5000 23000 $top_y 400
-    vwire m3 23000 $top_y 34000 400
-    hwire m5 15000 29000 $top_y 600
-    via via4 29000 $top_y
-
-    # sense resistors, bottoms on the sense line
+    # sense resistors along the west edge, output ends at the foot and the sense ends on one line
+    set foot 370
     set long 139900
     set short 104800
-    foreach {name x l} [list R1 23000 $long R3 26000 $short R2 29000 $long] {
-        resistor $name $x [expr {$sense + $l / 2 + 240}] 500 $l
-        via via2 $x $sense
+    set sense [expr {$foot + $long + 480}]
+    set r_outn 700
+    set r_mid 2700
+    set r_outp 4700
+    resistor R1 $r_outp [expr {$foot + $long / 2 + 240}] 500 $long
+    resistor R2 $r_outn [expr {$foot + $long / 2 + 240}] 500 $long
+    lassign [resistor R3 $r_mid [expr {$sense - $short / 2 - 240}] 500 $short] - tsw
+    foreach x [list $r_outn $r_mid $r_outp] { via via2 $x $sense }
+    foreach x [list $r_outn $r_outp] { stack $x $foot 2 4 }
+
+    # pmos pairs under the sense line, gates up onto it and the vrefcm line
+    set vrefcm_y [expr {$sense - 700}]
+    set pair_top [expr {$sense - 1325}]
+    set fast_size {16000 500 4}
+    set slow_size {8000 3000 2}
+    set fast [sized sg13_lv_pmos M5 10000 [below $pair_top $fast_size] $fast_size top viagate 0 conn_gates 0]
+    set x [expr {[dict get $fast right] + 310 + 1800 + 310 + [half_width $slow_size]}]
+    set slow [sized sg13_lv_pmos M12 $x [below $pair_top $slow_size] $slow_size top viagate 0 conn_gates 0]
+    set middle [expr {[dict get $fast far] + 2000}]
+    set pair_high [expr {$middle + 1000}]
+    set pair_mid $middle
+    set pair_low [expr {$middle - 1000}]
+    set fast_nets {cmc ctail cmr ctail cmc}
+    set slow_nets {sdiode stail trim}
+    strap $fast $fast_nets [dict create ctail $pair_high cmr $pair_mid cmc $pair_low]
+    strap $slow $slow_nets [dict create stail $pair_high trim $pair_mid sdiode $pair_low]
+    hwire m3 [ring_tap $fast left $pair_high 3] [ring_tap $fast right $pair_high 3] $pair_high 400
+    hwire m3 [ring_tap $slow left $pair_high 3] [ring_tap $slow right $pair_high 3] $pair_high 400
+    foreach k {0 3} { gate_tap $fast [gate_x $fast $k] $sense }
+    foreach k {1 2} { gate_tap $fast [gate_x $fast $k] $vrefcm_y }
+    gate_tap $slow [gate_x $slow 0] $sense
+    gate_tap $slow [gate_x $slow 1] $vrefcm_y
+    hwire m3 0 [expr {[gate_x $slow 1] + 200}] $vrefcm_y 400
+
+    # tail row: the slow tail's four series fingers and the fast tail on one bp_tail gate,
+    # gates down; the cmc and cmr diodes beside it, gates up
+    set row_top [expr {[dict get $fast ring_far] - 310 - 1800 - 310}]
+    set tail_size {96000 500 8}
+    set tail [sized sg13_lv_pmos M4 [dict get $slow x] [below $row_top $tail_size] $tail_size bottom viagate 0]
+    set diode {4000 1500 1}
+    set x [expr {[dict get $tail left] - 310 - 600 - [half_width $diode]}]
+    set m8 [sized sg13_lv_nmos M8 $x [below $row_top $diode] $diode top viagate 0]
+    set x [expr {$x - 2 * [half_width $diode] - 500}]
+    set m7 [sized sg13_lv_nmos M7 $x [below $row_top $diode] $diode top viagate 0]
+    set tail_nets {stail st3 st2 st1 vdd ctail vdd ctail vdd}
+    set tail_ctail [expr {[dict get $tail far] - 1000}]
+    set tail_stail [expr {$tail_ctail - 2000}]
+    set tail_vdd [expr {[dict get $tail near] + 2000}]
+    strap $tail $tail_nets [dict create ctail $tail_ctail stail $tail_stail vdd $tail_vdd]
+    hwire m3 [ring_tap $tail left $tail_vdd 3] $east $tail_vdd 400
+    set bp_y [expr {[dict get $tail ring_near] - 625}]
+    set gx [gate_x $tail 4]
+    gate_tap $tail $gx $bp_y
+    hwire m3 [expr {$gx - 200}] $east $bp_y 400
+
+    set diode_drain [expr {[dict get $m7 near] - 1000}]
+    set diode_vss [expr {[dict get $m7 far] + 1000}]
+    strap $m7 {cmc vss} [dict create cmc $diode_drain vss $diode_vss]
+    strap $m8 {cmr vss} [dict create cmr $diode_drain vss $diode_vss]
+    set x1 [ring_tap $m7 left $diode_vss 3]
+    set x2 [ring_tap $m8 right $diode_vss 3]
+    hwire m3 $x1 $x2 $diode_vss 400
+    hwire m1 [expr {[dict get $m7 right] - 150}] [expr {[dict get $m8 left] + 150}] \
+        [expr {([dict get $m7 ring_near] + [dict get $m7 ring_far]) / 2}] 500
+    set cmc_gate [expr {[dict get $m7 ring_near] + 625}]
+    set cmr_gate [expr {$cmc_gate + 700}]
+    gate_tap $m7 [dict get $m7 x] $cmc_gate
+    gate_tap $m8 [dict get $m8 x] $cmr_gate
+    set cmc_x [stripe_x $m7 0]
+    set cmr_x [stripe_x $m8 0]
+    hwire m3 [expr {$cmc_x - 200}] [expr {[dict get $m7 x] + 200}] $cmc_gate 400
+    hwire m3 [expr {$cmr_x - 200}] [expr {[dict get $m8 x] + 200}] $cmr_gate 400
+
+    # slow mirror under the tail row, gates down, and the trim device under it, gates up
+    set long_size {4000 10000 2}
+    set mirror_top [expr {$bp_y - 800}]
+    set center [expr {($east + [dict get $m7 left]) / 2}]
+    set mirror [sized sg13_lv_nmos M14 $center [below $mirror_top $long_size] $long_size bottom viagate 0]
+    set mirror_drain [expr {[dict get $mirror far] - 500}]
+    set mirror_vss [expr {[dict get $mirror near] + 500}]
+    strap $mirror {sdiode vss trim} [dict create sdiode $mirror_drain trim $mirror_drain vss $mirror_vss]
+    set sdiode_y [expr {[dict get $mirror ring_near] - 625}]
+    set trim_y [expr {$sdiode_y - 700}]
+    set trimmer_top [expr {$trim_y - 625}]
+    set trimmer [sized sg13_lv_nmos M16 $center [below $trimmer_top $long_size] $long_size top viagate 0]
+    set trim_drain [expr {[dict get $trimmer near] - 500}]
+    set trim_vss [expr {[dict get $trimmer far] + 500}]
+    strap $trimmer {cmc vss cmc} [dict create cmc $trim_drain vss $trim_vss]
+    set x1 [ring_tap $mirror left $mirror_vss 3]
+    hwire m3 $x1 $east $mirror_vss 400
+    set x1 [ring_tap $trimmer left $trim_vss 3]
+    hwire m3 $x1 $east $trim_vss 400
+    ring_tap $mirror right $mirror_vss 3
+    ring_tap $trimmer right $trim_vss 3
+    segment $trimmer {cmc vss cmc} cmc $trim_drain $cmc_x
+    hwire m3 [expr {[stripe_x $trimmer 2] - 200}] $east $trim_drain 400
+    set gx [gate_x $mirror 1]
+    gate_tap $mirror $gx $sdiode_y
+    set sdiode_x [expr {[dict get $tail right] + 1000}]
+    set trim_x [expr {$sdiode_x + 1000}]
+    hwire m3 [expr {$gx - 200}] [expr {$sdiode_x + 200}] $sdiode_y 400
+    gate_tap $trimmer $gx $trim_y
+    hwire m3 [expr {$gx - 200}] [expr {$trim_x + 200}] $trim_y 400
+    segment $slow $slow_nets sdiode $pair_low $sdiode_x
+    segment $slow $slow_nets trim $pair_mid $trim_x
+    hwire m3 [expr {[stripe_x $mirror 0] - 200}] [expr {$sdiode_x + 200}] $mirror_drain 400
+    hwire m3 [expr {$trim_x - 200}] [expr {[stripe_x $mirror 2] + 200}] $mirror_drain 400
+
+    # links on metal4: x, from, to, then the via3 landings
+    set ctail_x [expr {[dict get $tail left] - 1700}]
+    segment $fast $fast_nets ctail $pair_high $ctail_x
+    segment $tail $tail_nets ctail $tail_ctail $ctail_x
+    segment $fast $fast_nets cmr $pair_mid $cmr_x
+    segment $fast $fast_nets cmc $pair_low $cmc_x
+    set vss_x [stripe_x $m7 1]
+    foreach {x low high landings} [list \
+        $cmc_x $trim_drain $pair_low [list $trim_drain $diode_drain $cmc_gate $pair_low] \
+        $cmr_x $diode_drain $pair_mid [list $diode_drain $cmr_gate $pair_mid] \
+        $ctail_x $tail_ctail $pair_high [list $tail_ctail $pair_high] \
+        [stripe_x $tail 0] $tail_stail $pair_high [list $tail_stail $pair_high] \
+        $sdiode_x $sdiode_y $pair_low [list $sdiode_y $mirror_drain $pair_low] \
+        $trim_x $trim_y $pair_mid [list $trim_y $mirror_drain $pair_mid] \
+        $vss_x $trim_vss $diode_vss [list $trim_vss $mirror_vss $diode_vss]] {
+        vwire m4 $x $low $high 400
+        foreach y $landings { via via3 $x $y }
     }
-    set top [expr {$sense + $long + 480}]
-    via via3 23000 34000
-    vwire m4 23000 34000 $top 400
-    vwire m4 29000 $top_y $top 400
-    foreach x {23000 29000} { stack $x $top 2 4 }
 
-    # reset switches above the short resistor
-    set tsw [expr {$sense + $short + 480}]
-    set m9 [mos sg13_lv_nmos M9 26600 128800 2000 130 1 top]
-    set m10 [mos sg13_lv_nmos M10 26600 135300 2000 130 1 top]
-    strap $m9 {tsw vss} [dict create tsw 125600 vss 126300]
-    strap $m10 {tsw vx} [dict create tsw 132100 vx 132800]
-    via via2 26000 $tsw
-    vwire m3 26000 $tsw 125600 400
-    hwire m3 25700 26600 125600 400
-    hwire m3 25700 26600 132100 400
-    vwire m4 25900 125600 132100 400
-    via via3 25900 125600
-    via via3 25900 132100
-    hwire m3 26600 $east 132800 400
-    set reset_b_y [expr {[dict get $m9 ring_near] + 600}]
-    set reset_y [expr {[dict get $m10 ring_near] + 600}]
-    gate_tap $m9 26600 $reset_b_y
-    gate_tap $m10 26600 $reset_y
-    hwire m3 0 26800 $reset_b_y 400
-    hwire m3 0 26800 $reset_y 400
-    vwire m1 27400 [expr {[dict get $m9 ring_near] - 150}] [expr {[dict get $m10 ring_far] + 150}] 500
-    set x [ring_tap $m9 right 128800 4]
-    hwire m3 26600 [expr {$x + 200}] 126300 400
-    via via3 $x 126300
-    vwire m4 $x $n2 128800 400
-    via via3 $x $n2
+    # sense capacitors over the pairs, bottom plates down onto the sense line, top plates out
+    # sideways to the output lines
+    set cap_y [expr {$sense + 6100}]
+    set outp_y [expr {$cap_y - 1500}]
+    set outn_y [expr {$cap_y + 1500}]
+    set c1_x 12000
+    set c2_x 23000
+    mim C1 $c1_x $cap_y 8000
+    mim C2 $c2_x $cap_y 8000
+    foreach x [list $c1_x $c2_x] { mim_bottom $x [expr {$cap_y - 4600}] $sense }
+    hwire m3 500 [expr {$c2_x + 200}] $sense 400
+    foreach {x y island} [list $c1_x $outp_y 6200 $c2_x $outn_y 28900] {
+        set side [expr {$island < $x ? -1 : 1}]
+        hwire m6 [expr {$island + $side * 900}] $x $y 2000
+        rect m5 [expr {$island - 600}] [expr {$y - 600}] [expr {$island + 600}] [expr {$y + 600}]
+        rect via5 [expr {$island - 310}] [expr {$y - 310}] [expr {$island + 310}] [expr {$y + 310}]
+        via via4 $island $y
+        via via3 $island $y
+    }
+    hwire m3 [expr {$r_outp - 200}] 6400 $outp_y 400
+    hwire m3 [expr {$r_outn - 200}] 29100 $outn_y 400
+    vwire m4 $r_outp $foot $outp_y 400
+    vwire m4 $r_outn $foot [expr {$outn_y + 1000}] 400
+    via via3 $r_outp $outp_y
+    via via3 $r_outn $outn_y
 
-    pin outp m4 22800 [expr {$top - 200}] 23200 [expr {$top + 200}]
-    pin outn m4 28800 [expr {$top - 200}] 29200 [expr {$top + 200}]
-    pin cmc m3 0 [expr {$p1 - 200}] 500 [expr {$p1 + 200}]
-    pin vrefcm m3 0 [expr {$g2 - 200}] 500 [expr {$g2 + 200}]
-    pin vx m3 [expr {$east - 500}] 132600 $east 133000
+    # reset switches at the foot of the short resistor, stripes strapped below
+    set vss_y [expr {$tsw - 700}]
+    set vx_y [expr {$tsw - 1400}]
+    set switch_y [expr {$tsw + 700 + 300 + 1000 + 95}]
+    set m9 [mos sg13_lv_nmos M9 8400 $switch_y 2000 130 1 top]
+    set m10 [mos sg13_lv_nmos M10 10800 $switch_y 2000 130 1 top]
+    via via2 $r_mid $tsw
+    strap $m9 {vss tsw} [dict create vss $vss_y tsw $tsw]
+    strap $m10 {tsw vx} [dict create tsw $tsw vx $vx_y]
+    hwire m3 [expr {$r_mid - 200}] [expr {[stripe_x $m10 0] + 200}] $tsw 400
+    hwire m3 0 [expr {[stripe_x $m10 1] + 200}] $vx_y 400
+    hwire m1 [expr {[dict get $m9 right] - 150}] [expr {[dict get $m10 left] + 150}] $switch_y 500
+    set x [ring_tap $m10 right $switch_y 3]
+    vwire m3 $x $vss_y $switch_y 400
+    hwire m3 [expr {[stripe_x $m9 0] - 200}] $east $vss_y 400
+
+    # ground of the switches joined to the rest here, so the cell stands alone in LVS
+    set x [expr {$east - 400}]
+    vwire m4 $x $vss_y $trim_vss 400
+    via via3 $x $vss_y
+    via via3 $x $trim_vss
+    set reset_b_y [expr {[dict get $m9 ring_near] + 625}]
+    set reset_y [expr {$reset_b_y + 700}]
+    gate_tap $m9 [dict get $m9 x] $reset_b_y
+    gate_tap $m10 [dict get $m10 x] $reset_y
+    hwire m3 0 [expr {[dict get $m9 x] + 200}] $reset_b_y 400
+    hwire m3 0 [expr {[dict get $m10 x] + 200}] $reset_y 400
+
+    pin outp m4 [expr {$r_outp - 200}] [expr {$foot - 200}] [expr {$r_outp + 200}] [expr {$foot + 200}]
+    pin outn m4 [expr {$r_outn - 200}] [expr {$foot - 200}] [expr {$r_outn + 200}] [expr {$foot + 200}]
+    pin vrefcm m3 0 [expr {$vrefcm_y - 200}] 500 [expr {$vrefcm_y + 200}]
+    pin vx m3 0 [expr {$vx_y - 200}] 500 [expr {$vx_y + 200}]
     pin reset m3 0 [expr {$reset_y - 200}] 500 [expr {$reset_y + 200}]
     pin reset_b m3 0 [expr {$reset_b_y - 200}] 500 [expr {$reset_b_y + 200}]
-    pin ibias m3 [expr {$east - 500}] [expr {$gate_n - 200}] $east [expr {$gate_n + 200}]
-    pin vdd m3 [expr {$east - 500}] [expr {$p1 - 200}] $east [expr {$p1 + 200}]
-    pin vss m3 0 [expr {$n2 - 200}] 500 [expr {$n2 + 200}]
+    pin cmc m3 [expr {$east - 500}] [expr {$trim_drain - 200}] $east [expr {$trim_drain + 200}]
+    pin bp_tail m3 [expr {$east - 500}] [expr {$bp_y - 200}] $east [expr {$bp_y + 200}]
+    pin vdd m3 [expr {$east - 500}] [expr {$tail_vdd - 200}] $east [expr {$tail_vdd + 200}]
+    pin vss m3 [expr {$east - 500}] [expr {$mirror_vss - 200}] $east [expr {$mirror_vss + 200}]
+
+    # port positions for the level above
+    dict create east $east outp_x $r_outp outn_x $r_outn outp_y $outp_y top [expr {$outn_y + 1000}] \
+        cmc_y $trim_drain bp_y $bp_y vdd_y $tail_vdd vss_ys [list $mirror_vss $trim_vss $vss_y] \
+        vrefcm_y $vrefcm_y vx_y $vx_y reset_y $reset_y reset_b_y $reset_b_y
 }
 
-proc draw_ota1 {} {
+proc draw_ota {} {
     namespace path ::amplifier
-    load ota1
+    load ota
 
     # total width, length and drawn fingers of one device of each kind
     set size(pair) {288000 500 24}
-    set size(tail) {192000 260 16}
-    set size(tail_diode) {7400 260 1}
-    set size(load) {28000 1500 7}
-    set size(stage) {40000 800 4}
-    set size(source) {60000 1000 5}
-    set size(bleed) {1360 1000 1}
-    set size(load_diode) {5450 1000 1}
-    set size(bias_diode) {4000 2000 1}
-    set size(tail_bias) {4000 2000 1}
-    set size(load_bias) {8000 2000 2}
-    set null {1000 4500}
+    set size(unit) {384000 500 32}
+    set size(load) {32000 1500 8}
+    set size(stage) {36000 130 4}
+    set size(source) {55000 1000 11}
+    set size(load_diode) {5000 1000 1}
+    set null {1000 3000}
     set miller 51600
     set gap 500
 
@@ -480,38 +526,34 @@ proc draw_ota1 {} {
         set finger($name) [expr {$w / $nf}]
     }
 
-    # lanes along the bottom edge
+    # vertical tracks on metal4, mirrored but for the supplies and the bias lines
+    set out_x 24000
+    set null_x 21600
+    set first_x 14080
+    set in_x 8600
+    set tail_x 3000
+    set vdd_x -14920
+    set vss_x 16000
+    set iptat_x -880
+    set cmc_x 940
+
+    # lanes along the bottom edge, west half
     set cmc_y 475
-    set ibias_y [expr {$cmc_y + 700}]
+    set vdd_y 1175
+    set iptat_y 1875
 
-    # bias mirror, gates down onto the ibias lane
-    set bias_low [expr {$ibias_y + 625}]
-    set bias_high 0
-    foreach name {bias_diode tail_bias load_bias} {
-        set bias_high [expr {max($bias_high, $bias_low + $finger($name) + 2050)}]
-    }
-    set x [expr {[half_width $size(load_bias)] + $gap + [half_width $size(bias_diode)]}]
-    set m4 [sized sg13_lv_nmos M4 0 [below $bias_high $size(load_bias)] $size(load_bias) bottom viagate 0]
-    set m1 [sized sg13_lv_nmos M1 -$x [below $bias_high $size(bias_diode)] $size(bias_diode) bottom viagate 0]
-    set m2 [sized sg13_lv_nmos M2 $x [below $bias_high $size(tail_bias)] $size(tail_bias) bottom viagate 0]
-    foreach dev [list $m1 $m4 $m2] {
-        gate_tap $dev [gate_x $dev 0] $ibias_y
-    }
-
-    # loads interleaved over the mirror, second stages either side, gates up
-    set row_c [expr {$bias_high + $gap + $finger(load) + 2050}]
+    # nmos row: loads interleaved in the middle, second-stage drivers either side, gates up
+    set row_c [expr {1000 + $finger(stage) + 2050}]
     set loads [sized sg13_lv_nmos M9 0 [below $row_c $both(load)] $both(load) top viagate 0]
     set x [expr {[dict get $loads right] + $gap + [half_width $size(stage)]}]
-    set m13 [sized sg13_lv_nmos M13 -$x [below $row_c $size(stage)] $size(stage) top viagate 0]
-    set m14 [sized sg13_lv_nmos M14 $x [below $row_c $size(stage)] $size(stage) top viagate 0]
+    set m13 [sized sg13_lv_nmos M13 -$x [below $row_c $size(stage)] $size(stage) top]
+    set m14 [sized sg13_lv_nmos M14 $x [below $row_c $size(stage)] $size(stage) top]
 
-    # nmos straps: two vss lines, first-stage and output lines inside the loads
     set middle [expr {[dict get $loads far] + $finger(load) / 2}]
     set vss_c [expr {$middle + 1400}]
     set xp_c [expr {$middle + 400}]
     set xn_c [expr {$middle - 600}]
-    set pad_b [expr {[dict get $m4 near] + 700}]
-    set vss_b [expr {[dict get $m4 far] - 700}]
+    set out_c 4500
     set load_nets {}
     for {set k 0} {$k <= [lindex $both(load) 2]} {incr k} {
         lappend load_nets [expr {$k % 2 ? "vss" : ($k % 4 ? "xn" : "xp")}]
@@ -523,19 +565,27 @@ proc draw_ota1 {} {
     set outp_nets [string map {out outp} $stage_nets]
     set outn_nets [string map {out outn} [lreverse $stage_nets]]
     strap $loads $load_nets [dict create vss $vss_c xp $xp_c xn $xn_c]
-    strap $m13 $outp_nets [dict create vss $vss_c outp $xp_c]
-    strap $m14 $outn_nets [dict create vss $vss_c outn $xp_c]
-    strap $m13 $outp_nets [dict create vss $vss_b]
-    strap $m14 $outn_nets [dict create vss $vss_b]
-    foreach y [list $vss_c $vss_b] {
-        hwire m3 [expr {[stripe_x $m13 0] - 200}] [expr {[stripe_x $m14 [lindex $size(stage) 2]] + 200}] $y 400
+    segment $loads $load_nets xn $xn_c $first_x
+    segment $loads $load_nets xn $xn_c -$first_x
+    strap $m13 $outp_nets [dict create vss $vss_c outp $out_c]
+    strap $m14 $outn_nets [dict create vss $vss_c outn $out_c]
+    segment $m13 $outp_nets outp $out_c -$out_x
+    segment $m14 $outn_nets outn $out_c $out_x
+    hwire m3 [ring_tap $m13 left $vss_c 3] [ring_tap $m14 right $vss_c 3] $vss_c 400
+    set join [expr {[dict get $loads ring_far] + 1000}]
+    foreach {a b} [list $m13 $loads $loads $m14] {
+        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $join 500
     }
-    strap $m1 {ibias vss} [dict create vss $vss_b]
-    strap $m4 {vss bp_load vss} [dict create vss $vss_b]
-    strap $m2 {vss bp_tail} [dict create vss $vss_b]
-    foreach {dev k} [list $m1 0 $m4 1 $m2 1] {
-        stack [stripe_x $dev $k] $pad_b 2 4
-    }
+
+    # driver and load gates between the nmos row and the pair
+    set stage_gate [expr {$row_c + 625}]
+    set cmc_gate [expr {$row_c + 1325}]
+    set k [expr {[lindex $size(stage) 2] / 2}]
+    gate_tap $m13 [gate_x $m13 $k] $stage_gate
+    gate_tap $m14 [gate_x $m14 [expr {[lindex $size(stage) 2] - 1 - $k}]] $stage_gate
+    hwire m3 [expr {-$null_x - 200}] [expr {200 - $first_x}] $stage_gate 400
+    hwire m3 [expr {$first_x - 200}] [expr {$null_x + 200}] $stage_gate 400
+    gate_tap $loads $cmc_x $cmc_gate
 
     # input pair: two-finger units in ABBA order, a dummy at each end, tail on every odd stripe
     set pair_low [expr {$row_c + 1400}]
@@ -580,172 +630,131 @@ proc draw_ota1 {} {
     }
     hwire m3 [ring_tap $pair left $tail_b1 3] [ring_tap $pair right $tail_b1 3] $tail_b1 400
 
-    # pmos row, tops aligned: second-stage sources outside, then the bleeds, the diodes and the tail
+    # tail, tail diode and bleeds as fingers of one device on bp_tail. Thirteen tail stripes
+    # leave no place on the axis for the diode, so it sits one stripe west of it. The bleeds'
+    # series pairs close both ends, which puts their drains under the first-stage tracks.
     set row_a [expr {[dict get $pair ring_near] + 310 + 1800 + 310}]
-    set top [expr {$row_a + max($finger(source), $finger(tail)) + 2050}]
-    set diode_half [expr {max([half_width $size(load_diode)], [half_width $size(tail_diode)])}]
-    set x [expr {[half_width $size(tail)] + $gap + $diode_half}]
-    set m3 [sized sg13_lv_pmos M3 -$x [below $top $size(tail_diode)] $size(tail_diode) top]
-    set m5 [sized sg13_lv_pmos M5 $x [below $top $size(load_diode)] $size(load_diode) top viagate 0]
-    set x [expr {$x + $diode_half + $gap + [half_width $size(bleed)]}]
-    set m17 [sized sg13_lv_pmos M17 -$x [below $top $size(bleed)] $size(bleed) top viagate 0]
-    set m18 [sized sg13_lv_pmos M18 $x [below $top $size(bleed)] $size(bleed) top viagate 0]
-    set x [expr {$x + [half_width $size(bleed)] + $gap + [half_width $size(source)]}]
-    set m15 [sized sg13_lv_pmos M15 -$x [below $top $size(source)] $size(source) top viagate 0]
-    set m16 [sized sg13_lv_pmos M16 $x [below $top $size(source)] $size(source) top viagate 0]
-    set m6 [sized sg13_lv_pmos M6 0 [below $top $size(tail)] $size(tail) top]
-    rect nwell [expr {[dict get $m15 left] - 310}] [expr {$row_a - 310}] \
-        [expr {[dict get $m16 right] + 310}] [expr {$top + 310}]
-
-    # pmos straps near the gate side, where even the bleeds reach
-    set vdd_a [expr {[dict get $m6 near] - 300}]
+    set unit [sized sg13_lv_pmos M6 0 [expr {$row_a + $finger(unit) / 2 + 1025}] $size(unit) top viagate 0]
+    set last [lindex $size(unit) 2]
+    set diode [expr {$last / 2 - 1}]
+    set unit_nets {xp bleedp}
+    for {set k 2} {$k <= $last - 2} {incr k} {
+        lappend unit_nets [expr {$k % 2 == 0 ? "vdd" : ($k == $diode ? "bp_tail" : "tail")}]
+    }
+    lappend unit_nets bleedn xn
+    set vdd_a [expr {[dict get $unit near] - 300}]
     set drain_a [expr {$vdd_a - 700}]
+    set diode_a [expr {$drain_a - 700}]
+    strap $unit $unit_nets [dict create vdd $vdd_a tail $drain_a xp $drain_a xn $drain_a bp_tail $diode_a]
+    hwire m3 [ring_tap $unit left $vdd_a 3] [ring_tap $unit right $vdd_a 3] $vdd_a 400
+    set pg1 [expr {[dict get $unit ring_near] + 625}]
+    set gx [gate_x $unit [expr {$last / 2}]]
+    gate_tap $unit $gx $pg1
+    hwire m3 [expr {$iptat_x - 200}] [expr {$gx + 200}] $pg1 400
+
+    # second-stage sources either side of their diode, gates up
+    set top_s [expr {$pg1 + 600 + $finger(source) + 2050}]
+    set x [expr {[half_width $size(load_diode)] + $gap + [half_width $size(source)]}]
+    set m15 [sized sg13_lv_pmos M15 -$x [below $top_s $size(source)] $size(source) top viagate 0]
+    set m16 [sized sg13_lv_pmos M16 $x [below $top_s $size(source)] $size(source) top viagate 0]
+    set m5 [sized sg13_lv_pmos M5 0 [below $top_s $size(load_diode)] $size(load_diode) top viagate 0]
     set source_nets {}
     for {set k 0} {$k <= [lindex $size(source) 2]} {incr k} {
         lappend source_nets [expr {$k % 2 ? "vdd" : "out"}]
     }
-    set tail_nets {}
-    for {set k 0} {$k <= [lindex $size(tail) 2]} {incr k} {
-        lappend tail_nets [expr {$k % 2 ? "tail" : "vdd"}]
-    }
     set m15_nets [string map {out outp} $source_nets]
     set m16_nets [string map {out outn} [lreverse $source_nets]]
-    set straps [dict create vdd $vdd_a]
-    foreach net {outp outn xp xn tail bp_tail bp_load} { dict set straps $net $drain_a }
-    foreach {dev nets} [list $m15 $m15_nets $m16 $m16_nets $m17 {vdd xp} $m18 {xn vdd} \
-            $m3 {bp_tail vdd} $m5 {vdd bp_load} $m6 $tail_nets] {
-        strap $dev $nets $straps
+    set vdd_s [expr {[dict get $m15 near] - 300}]
+    set out_s [expr {$vdd_s - 700}]
+    strap $m15 $m15_nets [dict create vdd $vdd_s outp $out_s]
+    strap $m16 $m16_nets [dict create vdd $vdd_s outn $out_s]
+    strap $m5 {bp_load vdd} [dict create vdd $vdd_s bp_load $out_s]
+    segment $m15 $m15_nets outp $out_s -$out_x
+    segment $m16 $m16_nets outn $out_s $out_x
+    hwire m3 [ring_tap $m15 left $vdd_s 3] [ring_tap $m16 right $vdd_s 3] $vdd_s 400
+    set join [expr {([dict get $m5 ring_far] + [dict get $m5 ring_near]) / 2}]
+    foreach {a b} [list $m15 $m5 $m5 $m16] {
+        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $join 500
     }
-    hwire m3 [ring_tap $m15 left $vdd_a 3] [ring_tap $m16 right $vdd_a 3] $vdd_a 400
-
-    # tracks on metal4, mirrored but for the supplies and the bias
-    set null_x [expr {1500 - [dict get $m15 left]}]
-    set out_x [expr {max([dict get $pair right] + 310, $null_x + 680) + 2520}]
-    set rail_x 16000
-    set first_x 11000
-    set in_x 8600
-    set tail_x 3000
-    set cmc_x [gate_x $loads 0]
-    set bp_tail_x [stripe_x $m2 1]
-    set ibias_x [stripe_x $m1 0]
-
-    # drain segments out to the tracks
-    segment $m15 $m15_nets outp $drain_a -$out_x
-    segment $m16 $m16_nets outn $drain_a $out_x
-    segment $m17 {vdd xp} xp $drain_a -$first_x
-    segment $m18 {xn vdd} xn $drain_a $first_x
-    segment $m13 $outp_nets outp $xp_c -$out_x
-    segment $m14 $outn_nets outn $xp_c $out_x
-
-    # gate lines
-    set pg1 [expr {$top + 625}]
-    set pg2 [expr {$pg1 + 700}]
-    set stage_gate [expr {$pair_low - 775}]
-    set cmc_gate [expr {$pair_low - 75}]
+    set pg2 [expr {$top_s + 625}]
     set k [expr {[lindex $size(source) 2] / 2}]
+    set pg2_xs {}
     foreach {dev gx} [list $m15 [gate_x $m15 $k] $m16 [gate_x $m16 [expr {[lindex $size(source) 2] - 1 - $k}]] \
-            $m17 [gate_x $m17 0] $m18 [gate_x $m18 0] $m5 [gate_x $m5 0]] {
+            $m5 [gate_x $m5 0]] {
         gate_tap $dev $gx $pg2
         lappend pg2_xs $gx
     }
-    gate_tap $m3 [gate_x $m3 0] $pg1
-    gate_tap $m6 [gate_x $m6 [expr {[lindex $size(tail) 2] / 2}]] $pg1
     hwire m3 [expr {[tcl::mathfunc::min {*}$pg2_xs] - 200}] [expr {[tcl::mathfunc::max {*}$pg2_xs] + 200}] $pg2 400
-    hwire m3 [expr {[stripe_x $m3 0] - 200}] [expr {$bp_tail_x + 200}] $pg1 400
-    set k [expr {[lindex $size(stage) 2] / 2}]
-    gate_tap $m13 [gate_x $m13 $k] $stage_gate
-    gate_tap $m14 [gate_x $m14 [expr {[lindex $size(stage) 2] - 1 - $k}]] $stage_gate
-    hwire m3 [expr {[gate_x $m13 $k] - 200}] [expr {200 - $first_x}] $stage_gate 400
-    hwire m3 [expr {$first_x - 200}] [expr {[gate_x $m14 [expr {[lindex $size(stage) 2] - 1 - $k}]] + 200}] $stage_gate 400
-    gate_tap $loads $cmc_x $cmc_gate
+    set load_x [stripe_x $m5 0]
 
-    # nulling resistors beside the pmos row, their first-stage ends on metal3 to the tracks
+    # one well for the tail row and the sources, 1.8 um clear of the pair's own
+    rect nwell [expr {[dict get $m15 left] - 310}] [expr {$row_a - 310}] \
+        [expr {[dict get $m16 right] + 310}] [expr {$top_s + 310}]
+
+    # nulling resistors beside the drivers, first-stage ends on the driver gate lines
     lassign $null w l
-    set null_low [expr {$drain_a + 750 - $l - 480}]
     foreach {name side} {R1 -1 R2 1} {
         set x [expr {$side * $null_x}]
-        lassign [resistor $name $x [expr {$null_low + $l / 2 + 240}] $w $l] high low
-        stack $x $low 2 3
-        stack $x $high 2 4
-        hwire m3 $x [expr {$side * $first_x}] $low 400
-        set zero($side) $high
+        lassign [resistor $name $x [expr {$stage_gate - $l / 2 - 240}] $w $l] high low
+        stack $x $high 2 3
+        stack $x $low 2 5
+        rect m5 [expr {$x - 600}] [expr {$low - 600}] [expr {$x + 600}] [expr {$low + 600}]
+        rect via5 [expr {$x - 310}] [expr {$low - 310}] [expr {$x + 310}] [expr {$low + 310}]
+        set zero($side) $low
     }
 
-    # Miller capacitors, bottom plates tabbed onto the output tracks, top plates on topmetal1
-    # over the top corners of the core down to the resistors
+    # Miller capacitors: bottom plates tabbed onto the output tracks, top plates on topmetal1
+    # straight across to the resistors
     set cap_low 1600
     set cap_y [expr {$cap_low + 600 + $miller / 2}]
-    set island [expr {$pg2 + 3800}]
     set inner [expr {$out_x + 1000}]
     foreach {name side} {C1 -1 C2 1} {
         set most [expr {$miller / 1000.0}]
         mim $name [expr {$side * ($inner + $miller / 2)}] $cap_y $miller wmax $most lmax $most
         hwire m5 [expr {$side * ($inner - 400)}] [expr {$side * ($out_x - 500)}] $cap_y 1000
         via via4 [expr {$side * $out_x}] $cap_y
-        set x [expr {$side * $null_x}]
-        hwire m6 [expr {$side * ($inner + 1400)}] [expr {$x - $side * 1000}] $island 2000
-        rect m5 [expr {$x - 600}] [expr {$island - 600}] [expr {$x + 600}] [expr {$island + 600}]
-        rect via5 [expr {$x - 310}] [expr {$island - 310}] [expr {$x + 310}] [expr {$island + 310}]
-        via via4 $x $island
-        vwire m4 $x $zero($side) $island 400
+        hwire m6 [expr {$side * ($inner + 1400)}] [expr {$side * ($null_x - 1000)}] $zero($side) 2000
     }
     set edge [expr {$inner + $miller + 600}]
     set ota_top [expr {$cap_low + $miller + 1200}]
 
     # links: x, from, to, then the via3 landings
     foreach {x low high landings} [list \
-        -$out_x $xp_c $ota_top [list $xp_c $drain_a] \
-        $out_x $xp_c $ota_top [list $xp_c $drain_a] \
-        -$first_x $xp_c $drain_a [list $xp_c $stage_gate $xp_b $null_low $drain_a] \
-        $first_x $xn_c $drain_a [list $xn_c $stage_gate $xn_b $null_low $drain_a] \
+        -$out_x $out_c $ota_top [list $out_c $out_s] \
+        $out_x $out_c $ota_top [list $out_c $out_s] \
+        -$first_x $xp_c $drain_a [list $xp_c $stage_gate $xp_b $drain_a] \
+        $first_x $xn_c $drain_a [list $xn_c $stage_gate $xn_b $drain_a] \
         -$tail_x $tail_b2 $drain_a [list $tail_b2 $tail_b1 $drain_a] \
         $tail_x $tail_b2 $drain_a [list $tail_b2 $tail_b1 $drain_a] \
         -$in_x 0 $inp_y [list $inp_y] \
         $in_x 0 $inn_y [list $inn_y] \
-        -$rail_x $ibias_y $vdd_a [list $ibias_y $vdd_a] \
-        $rail_x 0 $vss_c [list $vss_b $vss_c] \
+        $vdd_x $vdd_y $vdd_s [list $vdd_y $vdd_a $vdd_s] \
+        $vss_x 0 $vss_c [list $vss_c] \
         $cmc_x $cmc_y $cmc_gate [list $cmc_y $cmc_gate] \
-        0 $pad_b $pg2 [list $pg2] \
-        $bp_tail_x $pad_b $pg1 [list $pg1] \
-        $ibias_x $ibias_y $pad_b [list $ibias_y] \
-        [stripe_x $m3 0] $drain_a $pg1 [list $drain_a $pg1] \
-        [stripe_x $m5 1] $drain_a $pg2 [list $drain_a $pg2]] {
+        $iptat_x $iptat_y $pg1 [list $iptat_y $diode_a $pg1] \
+        $load_x $out_s $ota_top [list $out_s $pg2]] {
         vwire m4 $x $low $high 400
         foreach y $landings { via via3 $x $y }
     }
 
-    # wells and substrate ties
-    set join [expr {([dict get $m17 ring_far] + [dict get $m17 ring_near]) / 2}]
-    foreach {a b} [list $m15 $m17 $m17 $m3 $m3 $m6 $m6 $m5 $m5 $m18 $m18 $m16] {
-        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $join 500
-    }
-    set join [expr {[dict get $loads ring_far] + 1000}]
-    foreach {a b} [list $m13 $loads $loads $m14] {
-        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] $join 500
-    }
-    foreach {a b} [list $m1 $m4 $m4 $m2] {
-        hwire m1 [expr {[dict get $a right] - 150}] [expr {[dict get $b left] + 150}] [below $bias_high $size(load_bias)] 500
-    }
-    vwire m1 -1500 [expr {$bias_high - 150}] [expr {[dict get $loads ring_far] + 150}] 500
-    hwire m3 [ring_tap $m13 left $vss_b 3] [stripe_x $m13 0] $vss_b 400
-    hwire m3 [stripe_x $m14 [lindex $size(stage) 2]] [ring_tap $m14 right $vss_b 3] $vss_b 400
-
-    # lanes: vdd and cmc west under C1, ibias east under C2
-    hwire m3 [expr {$ibias_x - 200}] $edge $ibias_y 400
-    hwire m3 -$edge [expr {200 - $rail_x}] $ibias_y 400
+    # lanes: cmc, vdd and iptat from the west edge
     hwire m3 -$edge [expr {$cmc_x + 200}] $cmc_y 400
+    hwire m3 -$edge [expr {$vdd_x + 200}] $vdd_y 400
+    hwire m3 -$edge [expr {$iptat_x + 200}] $iptat_y 400
 
     pin inp m4 [expr {-$in_x - 200}] 0 [expr {200 - $in_x}] 400
     pin inn m4 [expr {$in_x - 200}] 0 [expr {$in_x + 200}] 400
-    pin vss m4 [expr {$rail_x - 200}] 0 [expr {$rail_x + 200}] 400
+    pin vss m4 [expr {$vss_x - 200}] 0 [expr {$vss_x + 200}] 400
     pin outp m4 [expr {-$out_x - 200}] [expr {$ota_top - 400}] [expr {200 - $out_x}] $ota_top
     pin outn m4 [expr {$out_x - 200}] [expr {$ota_top - 400}] [expr {$out_x + 200}] $ota_top
+    pin bp_load m4 [expr {$load_x - 200}] [expr {$ota_top - 400}] [expr {$load_x + 200}] $ota_top
     pin cmc m3 -$edge [expr {$cmc_y - 200}] [expr {500 - $edge}] [expr {$cmc_y + 200}]
-    pin vdd m3 -$edge [expr {$ibias_y - 200}] [expr {500 - $edge}] [expr {$ibias_y + 200}]
-    pin ibias m3 [expr {$edge - 500}] [expr {$ibias_y - 200}] $edge [expr {$ibias_y + 200}]
+    pin vdd m3 -$edge [expr {$vdd_y - 200}] [expr {500 - $edge}] [expr {$vdd_y + 200}]
+    pin bp_tail m3 -$edge [expr {$iptat_y - 200}] [expr {500 - $edge}] [expr {$iptat_y + 200}]
 
     # port positions for the level above
-    dict create edge $edge top $ota_top in_x $in_x rail_x $rail_x out_x $out_x cmc_y $cmc_y vdd_y $ibias_y
+    dict create edge $edge top $ota_top in_x $in_x vss_x $vss_x out_x $out_x load_x $load_x \
+        cmc_y $cmc_y vdd_y $vdd_y iptat_y $iptat_y
 }
 
 # Magic leaves EXTBlock (111/0) off its rppd, so add it to the written GDS:
@@ -772,7 +781,7 @@ if {[lsearch -glob $argv *amplifier.tcl] >= 0} {
     random seed 1
     set out [file join [file dirname [file dirname [file normalize [info script]]]] build layout]
     file mkdir $out
-    foreach cell {switches1 cmfb1 ota1} {
+    foreach cell {switches cmfb ota} {
         draw_$cell
         set gds [file join $out $cell.gds]
         gds write $gds

@@ -186,27 +186,27 @@ foreach name [concat $tops vss] {
 gds write [file join $out caps1.gds]
 
 # active cells
-foreach cell {switches1 cmfb1 ota1} {
+foreach cell {switches cmfb ota} {
     set ports($cell) [draw_$cell]
 }
 
-# integrator1: cmfb1 turned over on the west under switches1, caps1 beside it and ota1 across the top
+# integrator1: cmfb on the west with switches above it, caps1 beside it and ota across the top
 set caps_x 33000
-set cmc_x 30500
-set vdd_x 31800
-set vss_x 25500
+set cmc_x 30400
+set iptat_x 31200
+set vdd_x 32000
 set upper [expr {$bus_y(vss) + $tm1_bus / 2 + 1000}]
 
 proc place {cell x y args} {
     area $x $y $x $y
     getcell $cell {*}$args child 0 0 parent [um $x] [um $y]
-    set ::origin($cell) [list $x $y [expr {"180" in $args ? -1 : 1}]]
+    set ::origin($cell) [list $x $y]
 }
 
 # a point of a placed cell, in integrator1
 proc at {cell x y} {
-    lassign $::origin($cell) ox oy turn
-    list [expr {$ox + $turn * $x}] [expr {$oy + $turn * $y}]
+    lassign $::origin($cell) ox oy
+    list [expr {$ox + $x}] [expr {$oy + $y}]
 }
 
 # via4 and TopVia1 onto a topmetal1 pad
@@ -234,21 +234,22 @@ proc bus_pin {name x} {
 
 load integrator1
 place caps1 $caps_x 0
-place cmfb1 29800 160350 180
-place switches1 10200 $upper
-set ota $ports(ota1)
-place ota1 [expr {$caps_x + $east - [dict get $ota edge]}] $upper
+place cmfb 0 0
+place switches 10200 $upper
+set ota $ports(ota)
+set cmfb $ports(cmfb)
+place ota [expr {$caps_x + $east - [dict get $ota edge]}] $upper
 set top [expr {$upper + [dict get $ota top]}]
 
-# summing nodes: ota1 inputs straight down onto their buses, switches1 taps from the west
+# summing nodes: ota inputs straight down onto their buses, switches taps from the west
 foreach {name sign} {sum_p -1 sum_n 1} {
-    lassign [at ota1 [expr {$sign * [dict get $ota in_x]}] 0] px py
+    lassign [at ota [expr {$sign * [dict get $ota in_x]}] 0] px py
     vwire m4 $px $bus_y($name) $py 400
     topvia $px $bus_y($name)
     bus_pin $name $px
 }
 foreach {name dx} {sum_p -6000 sum_n 6000} {
-    lassign [at switches1 $dx 23380] px py
+    lassign [at switches $dx 23380] px py
     via via2 $px $py
     rise $px $py $bus_y($name)
     bus $name $px
@@ -256,85 +257,77 @@ foreach {name dx} {sum_p -6000 sum_n 6000} {
 
 # hold nodes
 foreach {name dx} {hold_p -7700 hold_n 8300} {
-    lassign [at switches1 $dx 24300] px py
+    lassign [at switches $dx 24300] px py
     rise $px $py $bus_y($name)
     bus $name $px
 }
 
-# ground: ota1 straight down, switches1 and cmfb1 onto the bus carried west
-lassign [at ota1 [dict get $ota rail_x] 0] px py
+# ground: ota straight down and switches onto the vss bus, cmfb onto the dummy ring of caps1
+lassign [at ota [dict get $ota vss_x] 0] px py
 vwire m4 $px $bus_y(vss) $py 400
 topvia $px $bus_y(vss)
-lassign [at switches1 0 26550] px py
+lassign [at switches 0 26550] px py
 stack $px $py 1 3
 rise $px $py $bus_y(vss)
 bus vss $px
-set py [lindex [at cmfb1 0 2600] 1]
-rise $vss_x $py $bus_y(vss)
-bus_pin vss $vss_x
-
-# supply: metal5 over cmfb1, then metal4 up the gap beside caps1 to the supply lane of ota1
-lassign [at cmfb1 26300 9400] px py
-stack $px $py 3 5
-hwire m5 $px $vdd_x $py 600
-via via4 $vdd_x $py
-lassign [at ota1 0 [dict get $ota vdd_y]] x2 y2
-vwire m4 $vdd_x $py $y2 400
-via via3 $vdd_x $y2
-pin vdd m3 {*}[at cmfb1 29800 9200] {*}[at cmfb1 29300 9600]
-pin icm m3 {*}[at cmfb1 29800 8500] {*}[at cmfb1 29300 8900]
-
-# common-mode control, beside it
-lassign [at cmfb1 250 9400] x1 y1
-lassign [at ota1 0 [dict get $ota cmc_y]] x2 y2
-hwire m3 $x1 [expr {$cmc_x + 200}] $y1 400
-via via3 $cmc_x $y1
-vwire m4 $cmc_x $y1 $y2 400
-via via3 $cmc_x $y2
-
-# cmfb1 clocks and reference, on metal5 to the west edge. vrefcm steps north first to clear
-# the metal5 tabs of the sense capacitors.
-foreach {name dy} {phi1 131425 phi2 137925 vrefcm 18900} {
-    lassign [at cmfb1 250 $dy] px py
-    via via3 $px $py
-    set cross [expr {$name eq "vrefcm" ? $py + 1050 : $py}]
-    vwire m4 $px $py $cross 400
-    via via4 $px $cross
-    hwire m5 0 $px $cross 600
-    pin $name m5 0 [expr {$cross - 300}] 1000 [expr {$cross + 300}]
+bus_pin vss $px
+set ring_x [expr {$caps_x + 400}]
+foreach py [dict get $cmfb vss_ys] {
+    hwire m3 [dict get $cmfb east] [expr {$ring_x + 200}] $py 400
+    stack $ring_x $py 3 5
 }
-pin vx m3 {*}[at cmfb1 29800 132600] {*}[at cmfb1 29300 133000]
 
-# outputs: caps1's buses carried west to the foot of cmfb1's sense resistors
-foreach {name dx} {outp 23000 outn 29000} {
-    lassign [at cmfb1 $dx 159980] px py
-    vwire m4 $px $bus_y($name) $py 400
+# cmfb to ota: cmc, iptat and vdd up the gap beside caps1 onto the lanes of ota
+foreach {name px cmfb_y ota_y} [list cmc $cmc_x cmc_y cmc_y iptat $iptat_x bp_y iptat_y vdd $vdd_x vdd_y vdd_y] {
+    set y1 [dict get $cmfb $cmfb_y]
+    set y2 [lindex [at ota 0 [dict get $ota $ota_y]] 1]
+    hwire m3 [dict get $cmfb east] [expr {$px + 200}] $y1 400
+    via via3 $px $y1
+    vwire m4 $px $y1 $y2 400
+    via via3 $px $y2
+}
+set east_edge [dict get $cmfb east]
+foreach {name key} {iptat bp_y vdd vdd_y} {
+    set py [dict get $cmfb $key]
+    pin $name m3 [expr {$east_edge - 500}] [expr {$py - 200}] $east_edge [expr {$py + 200}]
+}
+
+# cmfb clocks, reference and vx on its west edge
+foreach {name key} {phi1 reset_b_y phi2 reset_y vrefcm vrefcm_y vx vx_y} {
+    set py [dict get $cmfb $key]
+    pin $name m3 0 [expr {$py - 200}] 500 [expr {$py + 200}]
+}
+
+# outputs: caps1's buses carried west to the foot of the sense resistors
+foreach name {outp outn} {
+    set px [dict get $cmfb ${name}_x]
     via via3 $px $bus_y($name)
     hwire m3 [expr {$px - 400}] [expr {$caps_x + 1000}] $bus_y($name) $m3_bus
     pin $name m3 [expr {$px - 400}] [expr {$bus_y($name) - $m3_bus / 2}] [expr {$px + 600}] [expr {$bus_y($name) + $m3_bus / 2}]
 }
 
-# switches1 outputs down to the capacitor ends of the sense resistors: outn onto the metal4
-# riser of cmfb1, outp onto its metal3 line
-set low [lindex [at cmfb1 0 32900] 1]
-lassign [at switches1 -9400 7300] px py
+# switches outputs down to cmfb: outn on the riser over its resistor, outp onto the line
+# of the first sense capacitor
+lassign [at switches -9500 7300] px py
 via via3 $px $py
-vwire m4 $px $low $py 400
-lassign [at switches1 9950 7300] px py
+vwire m4 $px [dict get $cmfb top] $py 400
+lassign [at switches 9950 7300] px py
+set low [dict get $cmfb outp_y]
 via via3 $px $py
 vwire m4 $px $low $py 400
 via via3 $px $low
+hwire m3 6200 [expr {$px + 200}] $low 400
 
-# ota1 outputs on the north edge, bias on the east edge, switch clocks on the west and north edges
+# ota outputs and iconst on the north edge, switch clocks on the west and north edges
 foreach {name sign} {ota_outp -1 ota_outn 1} {
-    lassign [at ota1 [expr {$sign * [dict get $ota out_x]}] [dict get $ota top]] px py
+    lassign [at ota [expr {$sign * [dict get $ota out_x]}] [dict get $ota top]] px py
     pin $name m4 [expr {$px - 200}] [expr {$py - 1000}] [expr {$px + 200}] $py
 }
-lassign [at ota1 [dict get $ota edge] [dict get $ota vdd_y]] px py
-pin ibias m3 [expr {$px - 1000}] [expr {$py - 200}] $px [expr {$py + 200}]
-lassign [at switches1 -10200 500] px py
+lassign [at ota [dict get $ota load_x] [dict get $ota top]] px py
+pin iconst m4 [expr {$px - 200}] [expr {$py - 1000}] [expr {$px + 200}] $py
+lassign [at switches -10200 500] px py
 pin phi2e m3 $px [expr {$py - 200}] [expr {$px + 500}] [expr {$py + 200}]
-lassign [at switches1 -2500 29280] px py
+lassign [at switches -2500 29280] px py
 via via3 $px $py
 vwire m4 $px $py $top 400
 pin phi1e m4 [expr {$px - 200}] [expr {$top - 1000}] [expr {$px + 200}] $top
@@ -361,7 +354,7 @@ options.select_cell(layout.cell(sys.argv[2]).cell_index())
 layout.write(sys.argv[3], options)
 }
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-foreach cell {switches1 cmfb1 ota1} {
+foreach cell {switches cmfb ota} {
     set cell_gds [file join $out $cell.gds]
     exec $python -c $script $gds $cell $cell_gds
     add_extblock $cell_gds

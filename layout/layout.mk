@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := $(patsubst %,build/layout/%.gds,caps1 switches1 cmfb1 ota1 integrator1)
+LAYOUT_GDS := $(patsubst %,build/layout/%.gds,caps1 switches cmfb ota integrator1)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # magic exits 0 even when the script stops on an error, so check that every GDS was written
