@@ -19,8 +19,9 @@ xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
-* reltol 5e-4: the offset sigma moves at most 0.04 mV against 1e-4, at 38% less CPU time
-.option reltol=5e-4 method=gear
+* reltol 1e-3: with the injection latch gone no run stops, and each sample moves by at most
+* 15 uV against 5e-4 at 27% less CPU time
+.option reltol=1e-3 method=gear
 .save v(sample) v(outp) v(outn)
 .control
 set num_threads=1

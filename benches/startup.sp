@@ -23,8 +23,8 @@ xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
-* reltol 5e-4: the start-up times move at most 1.1 ns against 1e-4
-.option reltol=5e-4 method=gear
+* reltol 1e-3: every start-up time is that of 5e-4 to 0.1 ns, at 45% less CPU time
+.option reltol=1e-3 method=gear
 .save v(vdd) v(sample) v(outp) v(outn) v(xdut.xbias.nres)
 * the record ends 4 us after the supply reaches 1.08 V, a third longer than the rows' 3 us
 .tran 5n {ramp_us*1u*1.08/vdd + 4u} uic

@@ -22,7 +22,7 @@ xdut vdd 0 inp inn outp outn clk sample hokfilt
 xadcp outp sample clear ref 0 adc_load
 xadcn outn sample clear ref 0 adc_load
 
-* reltol 1e-4: at 5e-4 and 1e-3 runs stopped with 'timestep too small' at inp at the tone's peaks
+* reltol 1e-4: at 1e-3 THD moves by up to 5.8 dB (slow, -40 C)
 .option reltol=1e-4 method=gear
 .save v(sample) v(outp) v(outn) v(sigp) v(sign) i(vdd)
 .control

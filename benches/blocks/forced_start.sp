@@ -23,8 +23,9 @@ xadcn outn sample clear ref 0 adc_load
 .ic v(outp)={vdd} v(outn)={vdd} v(xdut.v1p)={vdd} v(xdut.v1n)={vdd}
 .ic v(xdut.sum1p)={vdd} v(xdut.sum1n)={vdd} v(xdut.sum2p)={vdd} v(xdut.sum2n)={vdd}
 
-* reltol 5e-4: the recovery times move at most 0.02 ns against 1e-4
-.option reltol=5e-4 method=gear
+* reltol 1e-3: integrator 1's recovery at slow moves by one strobe (1.20 to 1.30 us) against
+* 5e-4, a tenth of its margin, at a third less CPU time
+.option reltol=1e-3 method=gear
 .save v(sample) v(outp) v(outn) v(xdut.phi1e) v(xdut.v1p) v(xdut.v1n)
 .control
 set num_threads=1
