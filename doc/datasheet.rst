@@ -29,12 +29,24 @@ Block diagram
 Each integrator is a two-stage Miller OTA with its own switched CMFB, a reset network (an rppd
 resistor in series with an NMOS switch from each output to the opposite summing node, and one
 across the summing nodes) and the switch S1, which joins the summing node to the floating plate
-of CI while the integrator amplifies. The OTA is sized for noise: a weak-inversion PMOS pair of
-288/0.5 um a side on a 260 uA tail (2.5 mS at 125 C), 4 pF Miller capacitors with 1.2 kohm nulling
-resistors, and second-stage sources of 1 um length at 220 uA a side. Its whole first-stage load is
-under the CMFB, which mirrors a 20 uA diode into it, and a 5 uA bleed into each first-stage node
-keeps a start with both outputs high from holding. The beta-multiplier bias feeds four 10 uA lines, one for each
-OTA and one for each CMFB. The cmref ladders give the common-mode references.
+of CI while the integrator amplifies. Both integrators use the same OTA, CMFB and switch cells.
+The OTA is sized for noise: a weak-inversion PMOS pair of 288/0.5 um a side on a 260 uA tail,
+4 pF Miller capacitors with 780 ohm nulling resistors, and a second stage of
+220 uA a side whose driver is a minimum-length device, so that the first-stage loads keep their
+saturation at ff, 1.08 V, 125 C. Its whole first-stage load is under the CMFB, and a bleed of
+about 5 uA into each first-stage node keeps a start with both outputs high from holding.
+
+The bias generator's beta-multiplier core runs in weak inversion, so its current goes as T / R.
+Each OTA takes two lines from it, each a 20 uA NMOS sink at tt. A PTAT line feeds the tail
+diode, whose PMOS gate also sets the CMFB's tail and the bleeds in like fingers, so the pair's
+transconductance stays near its typical value and the first stage's current balance is a finger
+ratio. A constant line (58% PTAT, 42% a weak-inversion VGS over rppd) feeds the second-stage
+diode. At the four locked and twelve crossed corners the bias bench on the schematic of commit
+5278375 reads the constant line within 0.917 to 1.147 of typical and the pair's transconductance
+at 0.869 of typical at its lowest (ss, 1.08 V, 125 C, wcs passives). Each CMFB has a fast path, a
+compare pair whose diode mirrors into the loads, and a slow path, a small amplifier on the sensed
+common mode against vrefcm that trims the current of the cmc diode and takes out the mismatch of
+the mirrors and the pair. The cmref ladders give the common-mode references.
 
 Ports
 -----
@@ -118,7 +130,7 @@ Clock phases over one period, in the order of their edges::
    phi1     ______________________________________/-----------------------------\___
    phi1e    ______________________________________/----------------------------\____
 
-.. list-table:: Clock generator timing (sign-off run of commit a264a9e, every corner)
+.. list-table:: Clock generator timing (circuit and sign-off run of commit a264a9e, at tt, slow and fast)
    :header-rows: 1
 
    * - interval
@@ -156,17 +168,19 @@ Levels
    * - full scale
      - 0.8 Vpp differential
    * - supply current at 1.2 V, 27 C
-     - 1.74 mA
+     - 1.656 mA (tone bench, sign-off run of commit 67ea045)
 
 Electrical characteristics
 --------------------------
 
 The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
-fast (ff, 1.32 V, 125 C, bcs). Every figure of this section comes from the sign-off run of commit
-a264a9e (`make test` on a clean clone), with integrator 1 drawn and simulated extracted
-(capacitance only) and the rest of the filter from its schematics. Model and noise figures come
-from the model and noise benches of the same run, which simulate their blocks through the run's
-netlists.
+fast (ff, 1.32 V, 125 C, bcs). The table was measured on the circuit of commit a264a9e, in its
+sign-off run (`make test` on a clean clone), with integrator 1 drawn and simulated extracted
+(capacitance only) and the rest of the filter from its schematics. Commit 5278375 then changed the
+bias, the OTA and CMFB cells and the cinj driver and added the locked corner fast_low (ff, 1.08 V,
+125 C, bcs passives), so the table is not that of the present circuit and has no column for
+fast_low. Model and noise figures come from the model and noise benches of the same run, which
+simulate their blocks through the run's netlists.
 
 .. list-table::
    :header-rows: 1
@@ -326,17 +340,25 @@ netlists.
      - model
      - missed at fast (stretch)
 
-The drawn core of integrator 1 has zero DRC errors and matches its schematic in LVS (sign-off run
-of commit a264a9e). It measures 180.7 x 233.3 um (42,141 um2) and extracts to 142 transistors.
-THD at the twelve crossed corners (ss, ff, sf and fs at both supply ends and both temperature
-ends, `make crossed` on commit 31d0589, integrator 1 extracted, results/crossed.csv) meets the
-row at eleven of them and misses it at ff, 1.08 V, 125 C with -54.0 dBc; sf and fs at 1.08 V,
-125 C give -59.1 and -60.1 dBc, and every other corner -66.7 dBc or better. With six fixed-seed
-mismatch samples at tt, 125 C (`make thd-mismatch` on commit a264a9e, integrator 1 extracted,
-results/thd_mismatch.log) THD is -69.9 to -64.6 dBc (sigma 2.0 dB) against -67.2 dBc without
-mismatch. With the input common mode 0.1 V off 0.5 VDD (`make incm` on the same commit,
-results/incm.csv) THD is -81.7 and -81.6 dBc at tt, -74.2 dBc at slow, -40 C (0.1 V high) and
--68.8 dBc at fast, 125 C (0.1 V low).
+In the same run the drawn core of that circuit had zero DRC errors and matched its schematic in
+LVS. It measured 180.7 x 233.3 um (42,141 um2) and extracted to 142 transistors. The core drawn
+again for the present cells (commit a29ab2a), shown below, extracts to 172 transistors.
+
+On the present circuit THD at fast_low is -69.7 dBc at 125 C (thd bench, sign-off run of commit
+67ea045, integrator 1 extracted) and -78.1 dBc at -40 C (tone bench on the schematic of commit
+5278375, whose cells are the present ones, results/tone_reltol.csv), both within the row.
+
+The longer runs were made on the circuit of the table, not on the present one. THD at the twelve
+crossed corners (ss, ff, sf and fs at both supply ends and both temperature ends, `make crossed`
+on commit 31d0589, whose circuit is that of the table, integrator 1 extracted, results/crossed.csv)
+met the row at the eleven corners other than ff, 1.08 V, 125 C, which is now fast_low and given
+above. sf and fs at 1.08 V, 125 C gave -59.1 and -60.1 dBc, and every other of those corners
+-66.7 dBc or better. With six fixed-seed mismatch samples at tt, 125 C (`make thd-mismatch` on
+commit a264a9e, integrator 1 extracted, results/thd_mismatch.log) THD was -69.9 to -64.6 dBc
+(sigma 2.0 dB) against -67.2 dBc without mismatch. With the input common mode 0.1 V off 0.5 VDD
+(`make incm` on the same commit, results/incm.csv) THD was -81.7 and -81.6 dBc at tt, -74.2 dBc
+at slow, -40 C (0.1 V high) and -68.8 dBc at fast, 125 C (0.1 V low). The other end of the input
+common-mode range was not run at slow or fast.
 
 .. image:: integrator1_layout.png
    :alt: integrator 1 drawn in Magic, rendered by layout/render.py
@@ -396,7 +418,8 @@ resistors make thermal noise in .noise. Counting the OTA's 1/f noise in full in 
 where the reset stores part of it, errs high.
 
 The model bench runs the capacitor, step, block and impulse simulations at its corner and prints
-the model's terms with its figures (sign-off run of commit a264a9e, integrator 1 extracted):
+the model's terms with its figures. The table was measured on the circuit of commit a264a9e, in
+its sign-off run, with integrator 1 extracted:
 
 .. list-table::
    :header-rows: 1
@@ -447,18 +470,21 @@ the model's terms with its figures (sign-off run of commit a264a9e, integrator 1
      - 59.7
 
 The reset residues are under 0.07% of either output at every corner. The model reads
--0.60 to 0.19% from the transistors' -3 dB frequency. At the fast corner the
-OTA's DC gain falls to 53 dB, which sets the model's THD there.
+-0.60 to 0.19% from the transistors' -3 dB frequency. At the fast corner that
+circuit's OTA gain fell to 53 dB, which set the model's THD there. The present OTA's gain is
+53.0, 54.5, 50.7 and 48.8 dB at tt, slow, fast and fast_low (model bench's transfer sweep,
+sign-off run of commit 67ea045).
 With 100 fixed-seed mismatch draws of the OTA transfers and noise at tt (`make spectra` on commit
-a264a9e, results/spectra.log; model, without settling errors or reset residues) the long spectrum
-gives an SNDR of 60.98 to 61.67 dB (sigma 0.15 dB), a THD without noise of -91.0 to -87.4 dBc and
+a264a9e, the circuit of the table, results/spectra.log; model, without settling errors or reset
+residues) the long spectrum gave an SNDR of 60.98 to 61.67 dB (sigma 0.15 dB), a THD without noise of -91.0 to -87.4 dBc and
 an output noise estimate of 238.7 to 246.6 uVrms at 27 C.
 
 Noise
 -----
 
 Output noise at 125 C, each term's share at the output in uVrms and the correlation of each pair
-(sign-off run of commit a264a9e, model estimate, integrator 1 extracted):
+(model estimate on the circuit of commit a264a9e, from its sign-off run, integrator 1
+extracted):
 
 .. list-table::
    :header-rows: 1
@@ -540,11 +566,14 @@ Output noise at 125 C, each term's share at the output in uVrms and the correlat
      - 254.4
      - 288.5
 
+On the present circuit the total is 259.2, 254.6, 272.5 and 272.8 uVrms at tt, slow, fast and
+fast_low (sign-off run of commit 67ea045, integrator 1 extracted).
+
 The OTAs set the noise. Integrator 2's amplify-phase noise reaches the ADC with no filtering. Each
 OTA's sampled noise goes as kT over the feedback factor times its Miller capacitance, times the
 excess of its other devices over the input pair (design notes, "Low-noise OTA" and the entries
 after it). The nulling resistors add to it: their length is a trade between settling at the slow
-corner and this row (design notes, "Settling at the slow corner"). A pair drawn together can
+corner and this row (design notes, "Noise with a minimum-length driver"). A pair drawn together can
 share less than either of its terms alone, where the two reach the output with opposite signs.
 
 .. image:: noise_density.png
@@ -554,7 +583,7 @@ Curves
 ------
 
 `python3 -m hokfilt.plot` draws these. The committed ones come from these runs of the sign-off run
-of commit a264a9e:
+of commit a264a9e, on the circuit of the tables above:
 
 .. list-table::
    :header-rows: 1

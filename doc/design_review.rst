@@ -262,12 +262,9 @@ clocks its block as the filter does.
      - The sweep configurations are in sweeps/; every sweep target clears its folder and reruns
        every point; each results file begins with the commit and the view it ran on.
      - the results files, rerun on the low-noise design
-     - Moved and made to rerun (commit 529c337). make crossed and make mismatch were rerun on
-       commit 31d0589 with integrator 1 extracted, and their results files name it: the tone at
-       ff, 1.08 V, 125 C misses the row (-54.0 dBc), and one start-up sample with mismatch settles
-       outside the 20 mV window (both in signoff/pending). make mismatch, make incm, make
-       thd-mismatch and make spectra were run on commit a264a9e and their results files name it;
-       make crossed was not rerun.
+     - Moved and made to rerun (commit 529c337). Each results file names its commit. make crossed
+       ran on commit 31d0589 and the other sweeps on commit a264a9e, before commit 5278375 rebuilt
+       the bias, OTA and CMFB, and none has run since.
    * - R25
      - CMFB comparison device out of headroom at the slow corner (review of the built OTA)
      - With the cmc diode at gm/Id 6 the diode-side comparison device would keep saturation at
